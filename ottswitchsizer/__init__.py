@@ -1,0 +1,3 @@
+"""Bootstrapped sampling switch sizer for SKY130."""
+
+__version__ = "0.1.0"

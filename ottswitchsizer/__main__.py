@@ -1,0 +1,5 @@
+"""Entry point for python -m ottswitchsizer."""
+
+from ottswitchsizer.cli import main
+
+raise SystemExit(main())
