@@ -20,18 +20,14 @@
 {{ mos("XMp", "g vdd x vss", "nfet", "mp") }}
 {{ mos("XMd", "x hb vss vss", "nfet", "md") }}
 
-* fast charge of g: high from the start of track until the delay line ends hold entry
-{{ mos("XM7p1", "yg trkb vdd vdd", "pfet", "m7p") }}
-{{ mos("XM7p2", "yg dl%d vdd vdd" % stages, "pfet", "m7p") }}
-{{ mos("XM7n1", "yg trkb ng vss", "nfet", "m7n") }}
-{{ mos("XM7n2", "ng dl%d vss vss" % stages, "nfet", "m7n") }}
+* fast charge of g: pulled up in track, left floating at hold entry, pulled down after the delay line
+{{ mos("XM7p", "yg trkb vdd vdd", "pfet", "m7p") }}
+{{ mos("XM7n", "yg hb vss vss", "nfet", "m7n") }}
 {{ mos("XM8", "g vdd yg vss", "nfet", "m8") }}
 
 * pre-drive of gi, then lift with g
-{{ mos("XM11p1", "ygi trkb vdd vdd", "pfet", "m11") }}
-{{ mos("XM11p2", "ygi dl%d vdd vdd" % stages, "pfet", "m11") }}
-{{ mos("XM12n1", "ygi trkb ngi vss", "nfet", "m12") }}
-{{ mos("XM12n2", "ngi dl%d vss vss" % stages, "nfet", "m12") }}
+{{ mos("XM11", "ygi trkb vdd vdd", "pfet", "m11") }}
+{{ mos("XM12", "ygi hb vss vss", "nfet", "m12") }}
 {{ mos("XM10", "gi vdd ygi vss", "nfet", "m10") }}
 {{ mos("XM9", "gi mtg g t", "pfet", "m9") }}
 
@@ -75,11 +71,9 @@
 {{ mos("XMdl%dn" % stage, "dl%d %s vss vss" % (stage, "trkb" if stage == 1 else "dl%d" % (stage - 1)), "nfet", "delay_n") }}
 {{ mos("XMdc%d" % stage, "vss dl%d vss vss" % stage, "nfet", "delay_cap") }}
 {% endfor -%}
-{{ mos("XMhbbp1", "hbb trkb vdd vdd", "pfet", "nand_p") }}
-{{ mos("XMhbbp2", "hbb dl%d vdd vdd" % stages, "pfet", "nand_p") }}
-{{ mos("XMhbbn1", "hbb trkb nh vss", "nfet", "nand_n") }}
-{{ mos("XMhbbn2", "nh dl%d vss vss" % stages, "nfet", "nand_n") }}
-{{ mos("XMhbp", "hb hbb vdd vdd", "pfet", "hold_p") }}
-{{ mos("XMhbn", "hb hbb vss vss", "nfet", "hold_n") }}
+{{ mos("XMhbp1", "hbp trk vdd vdd", "pfet", "hold_p") }}
+{{ mos("XMhbp2", "hb dl%d hbp vdd" % stages, "pfet", "hold_p") }}
+{{ mos("XMhbn1", "hb trk vss vss", "nfet", "hold_n") }}
+{{ mos("XMhbn2", "hb dl%d vss vss" % stages, "nfet", "hold_n") }}
 
 .ends bsw_fast
