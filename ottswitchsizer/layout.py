@@ -36,13 +36,13 @@ BODY_PAD_W = 300
 
 # Routing channels (metal1 tracks, metal2 stubs) and spines
 TRACK_W = 260
-POWER_TRACK_W = 500
+WIDE_TRACK_W = 500
 M1_SPACE = 140
 M2_SPACE = 140
 TRACK_GAP = 460
 CHANNEL_MARGIN = 400
 SPINE_W = 300
-POWER_SPINE_W = 600
+WIDE_SPINE_W = 600
 SPINE_SPACE = 160
 SPINE_TO_ROWS = 800
 SPINE_END = 200
@@ -484,6 +484,7 @@ class Plan:
     def outline(self):
         boxes = [placed.at(placed.shape.outline) for placed in self.placed]
         boxes += [rect for _, rect in self.paint]
+        boxes += [centred(ring.centre_x, ring.centre_y, ring.width, ring.height).grown(ISLAND_NWELL_HALF) for ring in self.rings]
         return bound(boxes)
 
 
@@ -587,7 +588,7 @@ class Builder:
     def __init__(self, cell, ports, devices, shapes):
         self.cell, self.ports, self.devices, self.shapes = cell, ports, devices, shapes
         self.plan = Plan(cell, ports)
-        self.row_pins = []
+        self.wide = set(ports) | set(POWER)
 
     def shape(self, device):
         return self.shapes[device_key(device)]
@@ -689,6 +690,10 @@ class Builder:
 
     def route_channel(self, pins, bottom, spines):
         """Pack the row's nets into metal1 tracks above `bottom`; return the channel top."""
+        ordered = sorted(pins, key=lambda pin: pin.x)
+        for left, right in zip(ordered, ordered[1:]):
+            if left.net != right.net and right.x - left.x < STUB_W + M2_SPACE:
+                raise LayoutError(f"metal2 stubs of {left.net} and {right.net} at x = {left.x} nm and {right.x} nm are too close")
         nets = {}
         for pin in pins:
             nets.setdefault(pin.net, []).append(pin)
@@ -702,17 +707,18 @@ class Builder:
             intervals.append((low, high, net))
         intervals.sort(key=lambda item: (item[0], -item[1]))
 
-        # Power nets take their own tracks
+        # Wide nets take their own tracks
         tracks = []
         for low, high, net in intervals:
-            width = POWER_TRACK_W if net in POWER else TRACK_W
+            wide = net in self.wide
+            width = WIDE_TRACK_W if wide else TRACK_W
             for track in tracks:
-                if track["power"] == (net in POWER) and track["end"] + TRACK_GAP <= low:
+                if track["wide"] == wide and track["end"] + TRACK_GAP <= low:
                     track["members"].append((low, high, net))
                     track["end"] = high
                     break
             else:
-                tracks.append({"power": net in POWER, "end": high, "members": [(low, high, net)], "width": width})
+                tracks.append({"wide": wide, "end": high, "members": [(low, high, net)], "width": width})
 
         y = bottom + CHANNEL_MARGIN
         for track in tracks:
@@ -753,7 +759,7 @@ class Builder:
             + sorted(net for net in set().union(*row_nets) if sum(net in nets for nets in row_nets) > 1)))
         spines, x = {}, 0
         for net in spine_nets:
-            width = POWER_SPINE_W if net in POWER else SPINE_W
+            width = WIDE_SPINE_W if net in self.wide else SPINE_W
             spines[net] = (x + width // 2, [], width)
             x += width + SPINE_SPACE
         rows_x = x + SPINE_TO_ROWS
@@ -828,7 +834,8 @@ class Builder:
         for net in nets:
             spine_x = spines[net][0]
             xs = [stub_x for stub_x, _ in stubs[net]]
-            self.plan.add("metal3", Rect(spine_x - BAND_W // 2, y - BAND_W // 2, max(xs) + CAP_STUB_W, y + BAND_W // 2))
+            low, high = min(spine_x - BAND_W // 2, min(xs) - CAP_STUB_W), max(spine_x + BAND_W // 2, max(xs) + CAP_STUB_W)
+            self.plan.add("metal3", Rect(low, y - BAND_W // 2, high, y + BAND_W // 2))
             self.plan.add("via2", centred(spine_x, y, VIA2, VIA2))
             spines[net][1].append(y)
             for stub_x, stub_top in stubs[net]:
@@ -880,6 +887,9 @@ def write_tcl(plan, outputs, source):
         lines.append(f"if {{[instance list celldef {placed.device.name}] ne \"{placed.shape.cell}\"}} "
                      f"{{error \"{placed.device.name} came out as [instance list celldef {placed.device.name}]\"}}")
 
+    # The kit's ring paints its sub_type over the whole ring box and sets FIXED_BBOX on the
+    # edit cell. n-well is asked for so that the ring stays whole; the hole is painted p-well below,
+    # and FIXED_BBOX is set to the block's outline at the end.
     lines += ["", "# Island tap rings"]
     for ring in plan.rings:
         lines.append(f"box values {um(ring.centre_x + dx)} {um(ring.centre_y + dy)} {um(ring.centre_x + dx)} {um(ring.centre_y + dy)}")
@@ -909,6 +919,7 @@ def write_tcl(plan, outputs, source):
     lines += [
         "",
         "# Check and write",
+        f"{box(Rect(0, 0, outline.width, outline.height))}; property FIXED_BBOX [box values]",
         "select top cell",
         'puts "LAYOUT-SIZE [box width] [box height]"',
         "drc style drc(full)",
