@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -23,9 +24,17 @@ def load(path):
         record = json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise DesignError(f"{path}: {error}") from None
-    for key in ("cell", "devices", "capacitors"):
+    if not isinstance(record, dict):
+        raise DesignError(f"{path}: the design record is not a JSON object")
+    for key in ("cell", "devices", "capacitors", "delay_stages"):
         if key not in record:
             raise DesignError(f"{path}: the design record has no '{key}'")
+    for key in ("devices", "capacitors"):
+        if not isinstance(record[key], dict) or not all(isinstance(entry, dict) for entry in record[key].values()):
+            raise DesignError(f"{path}: '{key}' must map each name to a table of sizes")
+    stages = record["delay_stages"]
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1 or stages % 2 == 0:
+        raise DesignError(f"{path}: delay_stages must be an odd whole number of at least 1, not {stages!r}")
     return record
 
 
@@ -36,7 +45,7 @@ def _size(record, group, name, keys):
     values = {}
     for key in keys:
         value = sizes.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
             raise DesignError(f"{group}.{name}.{key} must be a positive number, not {value!r}")
         values[key] = value
     return values
@@ -44,6 +53,8 @@ def _size(record, group, name, keys):
 
 def mos_line(record, instance, nets, kind, name):
     """One MOS instance with the junction areas and perimeters of its fingers."""
+    if kind not in MODELS:
+        raise DesignError(f"the template asks for a MOS of kind '{kind}', which is neither nfet nor pfet")
     size = _size(record, "devices", name, ("w", "l", "nf"))
     width, length, fingers = size["w"], size["l"], int(size["nf"])
     if fingers != size["nf"]:
@@ -54,14 +65,14 @@ def mos_line(record, instance, nets, kind, name):
         "ad": drains * finger * DIFFUSION_UM, "as": sources * finger * DIFFUSION_UM,
         "pd": 2 * drains * (finger + DIFFUSION_UM), "ps": 2 * sources * (finger + DIFFUSION_UM),
     }
-    words = [instance, nets, MODELS[kind], f"L={length:g}", f"W={width:g}", f"nf={fingers}"]
+    words = [instance, nets, MODELS[kind], f"L={length:.10g}", f"W={width:.10g}", f"nf={fingers}"]
     words += [f"{key}={value:.6g}" for key, value in geometry.items()]
     return " ".join(words)
 
 
 def mim_line(record, instance, nets, name):
     size = _size(record, "capacitors", name, ("w", "l"))
-    return f"{instance} {nets} {MIM} W={size['w']:g} L={size['l']:g} mult=1"
+    return f"{instance} {nets} {MIM} W={size['w']:.10g} L={size['l']:.10g} mult=1"
 
 
 def render(record, source="the design record"):
@@ -72,7 +83,7 @@ def render(record, source="the design record"):
               f"* sized at {record.get('sized_at', 'an unnamed corner')} by {record.get('method', 'an unnamed method')}")
     text = template.render(
         header=header,
-        stages=int(record.get("delay_stages", 4)),
+        stages=record["delay_stages"],
         mos=lambda instance, nets, kind, name: mos_line(record, instance, nets, kind, name),
         mim=lambda instance, nets, name: mim_line(record, instance, nets, name),
     )
