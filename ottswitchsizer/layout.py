@@ -216,6 +216,11 @@ def read_netlist(path):
     names = [device.name for device in devices]
     if len(set(names)) != len(names):
         raise LayoutError(f"{path}: duplicate instance names")
+
+    # Keep names plain, since they go into Tcl and Magic labels as they are
+    for name in [cell, *ports, *names]:
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+            raise LayoutError(f"{path}: name {name!r} is not a plain identifier")
     used = {net for device in devices for net in device.nets}
     for port in ports:
         if port not in used:
@@ -952,7 +957,7 @@ def magic_figures(output):
 
 # Command line
 
-def make_layout(netlist, build, width=None, run=True):
+def make_layout(netlist, build, width=None, run=True, source=None):
     """Probe, plan, write and run the layout script; return a summary."""
     cell, ports, devices = read_netlist(netlist)
     build = Path(build).resolve()
@@ -965,7 +970,7 @@ def make_layout(netlist, build, width=None, run=True):
     plan = plan_layout(cell, ports, devices, shapes, None if width is None else int(round(width * 1000)))
     gds = folders["gds"] / f"{cell}.gds"
     script = folders["layout"] / f"{cell}.tcl"
-    script.write_text(write_tcl(plan, gds, Path(netlist).name))
+    script.write_text(write_tcl(plan, gds, source or Path(netlist).name))
     outline = plan.outline
     report = {"cell": cell, "script": str(script), "devices": len(devices), "rows": plan.rows,
               "tracks": plan.tracks, "spines": plan.spines,
@@ -1032,7 +1037,8 @@ def main(argv=None):
         cell = read_netlist(netlist)[0]
         if cell != record["cell"]:
             raise LayoutError(f"{netlist} holds {cell}, the design record names {record['cell']}")
-        report = make_layout(netlist, build, args.width, run=not args.script_only)
+        source = netlist.resolve().relative_to(root) if netlist.resolve().is_relative_to(root) else netlist
+        report = make_layout(netlist, build, args.width, run=not args.script_only, source=str(source))
     except LayoutError as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1

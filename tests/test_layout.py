@@ -65,6 +65,7 @@ def test_reads_ports_and_sizes():
     ("layout_finger_rounding.spice", "not within 0.5 %"),
     ("layout_finger_narrow.spice", "finger of 415 nm"),
     ("layout_length_short.spice", "by 145 nm"),
+    ("layout_odd_name.spice", "'XM[1]' is not a plain identifier"),
 ])
 def test_bad_netlist_fails(case, message):
     with pytest.raises(LayoutError, match=re.escape(message)):
@@ -83,6 +84,13 @@ def test_missing_netlist_fails(tmp_path):
 
 
 # Command line
+
+def test_command_writes_the_script(tmp_path, capsys):
+    code = layout.main([str(SMALL_RECORD), "--netlist", str(SMALL), "--build", str(tmp_path), "--script-only"])
+    assert code == 0
+    assert (tmp_path / "layout" / "layout_small.tcl").is_file()
+    assert "Magic was not run" in capsys.readouterr().out
+
 
 def test_unknown_model_exits_non_zero(tmp_path, capsys):
     code = layout.main([str(SMALL_RECORD), "--netlist", str(CASES / "layout_unknown_model.spice"), "--build", str(tmp_path)])
