@@ -28,7 +28,7 @@ Findings of the first review
    * - DR3
      - At 1.98 V every rail-tied device sits at exactly the stress limit, so any overshoot fails the stress rows.
      - high
-     - The 1.90 V margin applies only to boosted terms. The block's own overshoot at ff, 1.98 V, -40 C was measured, and a first attempt (a delay line of short, capacitor-loaded stages) cut the worst rail-tied figure from 2.511 V to 2.215 V ("Rail overshoot of bsw_fast"). The rows stay binding.
+     - The 1.90 V margin applies only to boosted terms. The block's own overshoot at ff, 1.98 V, -40 C was measured, and two attempts (a delay line of short, capacitor-loaded stages, then keepers on the released drivers) cut the worst rail-tied figure from 2.511 V to 2.142 V ("Rail overshoot of bsw_fast"). The rows stay binding.
      - Stress bench at all 13 corners. Pending: bsw_fast:spec:stress_vgs, bsw_fast:spec:stress_vgd with the best figure
    * - DR4
      - Vb by Cb vdd / (Cb + Cg) leaves out the charge that the fast path puts on g, so Vb at ff, 1.98 V is higher than predicted.

@@ -32,12 +32,20 @@ Attempts
      - 2.2149 V
      - XM12, gate to drain
      - 235 mV
+   * - 2
+     - as attempt 1, with weak keepers (XM7k, XM11k) holding yg and ygi at vdd through the hold delay
+     - 2.1411 V
+     - 2.1417 V
+     - XM7n and XM7k, gate to drain; XMtn, gate to source
+     - 162 mV
 
-The baseline is the committed netlist of commit 8341014 with only the delay line changed back to long channels and its MOS capacitors removed. Both rows come from ngspice 45 runs of the committed benches/stress.sp with the kit's ff models at -40 C and vdd 1.98 V, read by `python -m ottswitchsizer read stress`. Attempt 1 is the design of commit 8341014, and the same figures appear at ff_1v98_m40 in the run named in "bsw_fast results".
+The baseline is the netlist of commit 8341014 with only the delay line changed back to long channels and its MOS capacitors removed. Attempt 1 is the netlist of commit 8341014, and attempt 2 the netlist of commit 3406205. Every row comes from an ngspice 45 run of that netlist's own generated benches/stress.sp, with the kit's ff models at -40 C and vdd 1.98 V, read by `python -m ottswitchsizer read stress`, outside signoff.
 
 The long-channel stages were slow to pull their output against a fast input edge, so the Miller charge through their large Cgd lifted the output well above vdd, and the last stage drove the large hold NOR. Short stages pull hard, and the MOS capacitor takes the delay instead of the channel.
+
+In attempt 1 the worst devices were M12 and M7n, whose drains (ygi and yg) floated for the hold delay after the pull-ups were released, which left them open to coupling from gi and g through M10 and M8. Attempt 2 holds both nodes with keepers, which cut the overshoot by another 73 mV.
 
 What remains
 ------------
 
-The worst rail-tied devices are now M12 and M7n, whose drains (ygi and yg) float for the hold delay after the pull-ups are released, which leaves them open to coupling from gi and g through M10 and M8. The next attempts are weak keepers on yg and ygi, slew-controlled drivers, and Miller-neutralised stages. If none of them meets the row, it stays binding and unmet, and the best figure is printed with this analysis.
+At 162 mV the worst devices are the fast-charge drivers again, XMtn, whose source b dips below vss at the first track phase after enable, and the latch NAND (XMqbn2). The next attempts are slew-controlled drivers and Miller-neutralised stages, and holding b during the start of track. If none of them meets the row, it stays binding and unmet, and the best figure is printed with this analysis.
