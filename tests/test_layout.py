@@ -3,6 +3,7 @@
 import json
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -148,24 +149,253 @@ def test_bound_takes_extremes_in_either_order():
     assert layout.bound([first, second]) == layout.bound([second, first]) == Rect(-5, 0, 50, 40)
 
 
-def test_smallest_plan_in_either_order():
+def test_cheapest_plan_in_either_order():
+    # Weighted wiring decides among plans within the block limit; a cheaper plan beyond it is passed over
+    cheap, dear, wide = layout.Plan("cheap", []), layout.Plan("dear", []), layout.Plan("wide", [])
+    for plan, width in ((cheap, 50000), (dear, 50000), (wide, layout.BLOCK_LIMIT + 5)):
+        plan.add("metal1", Rect(0, 0, width, 40000))
+    cheap.wire("n1", 1000)
+    dear.wire("n1", 1005)
+    wide.wire("n1", 10)
+    for plans in ([cheap, dear, wide], [wide, dear, cheap]):
+        assert layout.cheapest(plans).cell == "cheap"
+
+
+def test_cheapest_falls_back_to_the_smallest_area():
     small, large = layout.Plan("small", []), layout.Plan("large", [])
-    small.add("metal1", Rect(0, 0, 3000, 2000))
-    large.add("metal1", Rect(0, 0, 2000, 3005))
-    assert layout.smallest([small, large]).cell == "small"
-    assert layout.smallest([large, small]).cell == "small"
+    small.add("metal1", Rect(0, 0, 80000, 80000))
+    large.add("metal1", Rect(0, 0, 80000, 80005))
+    large.wire("n1", 1)
+    small.wire("n1", 1000)
+    assert layout.cheapest([small, large]).cell == "small"
+    assert layout.cheapest([large, small]).cell == "small"
+    with pytest.raises(LayoutError, match="no plan"):
+        layout.cheapest([])
+
+
+def test_wiring_matches_a_hand_count():
+    # mtg weighs 6, a supply 0.05 and an unlisted net 1: 6 * 1000 + 0.05 * 2000 + 500 = 6600 nm
+    plan = layout.Plan("count", [])
+    plan.wire("mtg", 600)
+    plan.wire("mtg", 400)
+    plan.wire("vdd", 2000)
+    plan.wire("n1", 500)
+    assert plan.wiring == pytest.approx(6600)
+
+
+def terminal(net, x, row=0):
+    return layout.Terminal(net, x, 0, 0, "stripe", row)
 
 
 def test_stubs_at_spacing_limit():
     # A 260 nm stub needs 140 nm to the next one of another net: centres 400 nm apart
-    apart = [layout.Pin("a", 0, 0), layout.Pin("b", 400, 0)]
+    apart = [terminal("a", 0), terminal("b", 400)]
     layout.check_stubs(apart)
     layout.check_stubs(apart[::-1])
-    close = [layout.Pin("a", 0, 0), layout.Pin("b", 395, 0)]
+    close = [terminal("a", 0), terminal("b", 395)]
     for pins in (close, close[::-1]):
         with pytest.raises(LayoutError, match="closer than 400 nm"):
             layout.check_stubs(pins)
-    layout.check_stubs([layout.Pin("a", 0, 0), layout.Pin("a", 200, 0)])
+    layout.check_stubs([terminal("a", 0), terminal("a", 200)])
+
+
+# Channels
+
+def entry(net, below=(), above=()):
+    xs = list(below) + list(above)
+    return layout.Entry(net, min(xs), max(max(xs), min(xs) + layout.SHORT_TRACK),
+                        [terminal(net, x) for x in below], [terminal(net, x) for x in above])
+
+
+def track_of(tracks, entries, x, side):
+    """Index of the track whose part has a pin at x on one side."""
+    for index, members in enumerate(tracks):
+        for key in members:
+            if any(pin.x == x for pin in getattr(entries[key], side)):
+                return index
+    raise AssertionError(f"no part with a pin at {x}")
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+@pytest.mark.parametrize("column, a_lower", [(-395, True), (-400, False)])
+def test_pin_from_below_lies_under_pin_from_above_in_its_column(order, column, a_lower):
+    # a is reached mostly from above and b from below, so b would take the lower track, unless a's stub
+    # from below at 0 shares a column with b's stub from above: 260 nm stubs need their centres 400 nm apart
+    parts = {"a": entry("a", below=[0], above=[5000, 6000]), "b": entry("b", below=[10000, 11000], above=[column])}
+    entries = {key: parts[key] for key in order}
+    tracks = layout.assign_tracks(entries, set())
+    assert (track_of(tracks, entries, 0, "below") < track_of(tracks, entries, column, "above")) is a_lower
+
+
+def test_cycle_is_broken_with_a_jog():
+    # a must lie under b at columns 0 and 300, and over it at 2000 and 2300; a free column lies between
+    entries = {"a": entry("a", below=[0], above=[2000]), "b": entry("b", below=[2300], above=[300])}
+    tracks = layout.assign_tracks(entries, set())
+    assert sorted(key for members in tracks for key in members) == ["a<", "a>", "b"]
+    low, high = track_of(tracks, entries, 0, "below"), track_of(tracks, entries, 2000, "above")
+    middle = [index for index, members in enumerate(tracks) if "b" in members][0]
+    assert low < middle < high
+    jog = entries["a<"].jogs
+    assert jog == entries["a>"].jogs and len(jog) == 1 and 300 + 400 <= jog[0] <= 2000 - 400
+
+
+def test_cycle_without_free_column_fails():
+    entries = {"a": entry("a", below=[0], above=[500]), "b": entry("b", below=[750], above=[250])}
+    with pytest.raises(LayoutError, match="no jog breaks"):
+        layout.assign_tracks(entries, set())
+
+
+def test_rail_below_another_net_fails():
+    entries = {"vss": entry("vss", above=[0]), "a": entry("a", below=[100])}
+    with pytest.raises(LayoutError, match="lowest track"):
+        layout.assign_tracks(entries, set(), ["vss"])
+
+
+@pytest.mark.parametrize("columns, vias, bars", [
+    ([0, 300, 1000], [0, 1000], [(0, 300)]),
+    ([0, 320], [0, 320], [(0, 320)]),
+    ([0, 400], [0, 400], []),
+])
+def test_close_stubs_of_one_net_share_a_pad(columns, vias, bars):
+    # Vias need 60 nm between their 260 nm pads, metal2 needs 140 nm
+    builder = layout.Builder("count", [], [], {})
+    builder.track_vias("n1", columns, 0)
+    assert [rect.cx for layer, rect in builder.plan.paint if layer == "via1"] == vias
+    assert [(rect.x1, rect.x2) for layer, rect in builder.plan.paint if layer == "metal2"] == bars
+
+
+def test_free_columns_and_nearest_in_either_order():
+    assert layout.free_columns(0, 1000, [(250, 400), (200, 300)]) == [(0, 199), (401, 1000)]
+    assert layout.free_columns(0, 1000, [(-50, 1200)]) == []
+    free = [(0, 100), (900, 1000)]
+    assert layout.nearest(free, 480, 480) == (100, 380)
+    assert layout.nearest(free[::-1], 480, 480) == (100, 380)
+    assert layout.nearest(free, 520, 520) == (900, 380)
+    assert layout.nearest(free, 50, 950) == (50, 0)
+    assert layout.nearest([], 0, 0) is None
+
+
+@pytest.mark.parametrize("shared, joined", [
+    (1000, [(0, 2000, 0, 2000), (2300, 4300, -1000, 1000), (4600, 6600, -1000, 1000), (2000, 2300, 0, 1000),
+            (4300, 4600, -1000, 1000)]),
+    (840, [(0, 2000, 0, 2000), (2300, 4300, -1160, 840), (4600, 6600, -1160, 840), (2000, 2300, 0, 840),
+           (4300, 4600, -1160, 840)]),
+    (835, [(0, 6600, -1165, 2000)]),
+])
+def test_joined_wells_fill_the_gaps(shared, joined):
+    # Neighbours sharing less than the 840 nm minimum well width put the whole run in one box
+    wells = [Rect(0, 0, 2000, 2000), Rect(2300, shared - 2000, 4300, shared), Rect(4600, shared - 2000, 6600, shared)]
+    assert [(rect.x1, rect.x2, rect.y1, rect.y2) for rect in layout.joined_wells(wells)] == joined
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_deep_nwell_keeps_clear_of_every_nwell_in_its_row(reverse):
+    # An nfet between a pfet and an island is not enough: the island starts 4100 nm after the pfet's edge
+    cells = [layout.Device(name, model, kind, ("d", "g", "s", body), 1000, 150)
+             for name, model, kind, body in (("XP", "sky130_fd_pr__pfet_01v8", "pfet", "vdd"),
+                                              ("XN", "sky130_fd_pr__nfet_01v8", "nfet", "vss"),
+                                              ("XI", "sky130_fd_pr__nfet_01v8", "nfet", "b"))]
+    shapes = {layout.device_key(device): SimpleNamespace(outline=Rect(0, 0, 2000, 2000)) for device in cells}
+    pieces = [layout.Piece(kind, [device]) for kind, device in zip(("pfet", "nfet", "island"), cells)]
+    overhead = layout.island_overhead()
+    if reverse:
+        lefts = dict((device.name, x) for device, x in layout.Arranger(shapes).row(pieces[::-1])[0])
+        assert lefts["XP"] == overhead + 2000 + overhead + layout.ISLAND_NWELL
+    else:
+        lefts = dict((device.name, x) for device, x in layout.Arranger(shapes).row(pieces)[0])
+        assert lefts["XI"] - overhead == 2000 + layout.ISLAND_NWELL
+
+
+def test_deep_nwell_keeps_clear_of_nwell_two_rows_away():
+    # Channels of 500 nm and a 2000 nm row between would leave the island 3000 nm from the pfet row
+    bases, tops = layout.stack_rows([0, 500, 500, 0], [8000, 2000, 2000], [{"island"}, {"nfet"}, {"pfet"}])
+    assert tops[0] == 8000 and tops[1] == 8000 + layout.ROW_GAP + 2000
+    assert tops[2] - 2000 == 8000 + layout.ISLAND_NWELL
+    assert bases == [0, 8000, tops[1], tops[2]]
+
+
+def test_gate_contact_side_of_the_generated_cells():
+    device = layout.Device("XM1", "sky130_fd_pr__nfet_01v8", "nfet", ("d", "g", "s", "vss"), 1000, 150, 1)
+    assert "topc 1 botc 0" in layout.gencell_args(device)
+    assert "topc 0 botc 1" in layout.gencell_args(device, low=True)
+    device.nf = 2
+    assert "topc 1 botc 1" in layout.gencell_args(device) == layout.gencell_args(device, low=True)
+
+
+# Capacitors
+
+def site(dx, dy, top, bottom, plate_right=5200):
+    """A 5 um capacitor at (dx, dy) with its landings at (x, y) for the top and bottom plate."""
+    capm = Rect(0, 0, 5000, 5000)
+    plate = Rect(-200, -200, plate_right, 5200)
+    shape = layout.MimShape("cap", plate, plate, plate, capm, capm.grown(-40), Rect(5100, -100, 5150, 5100))
+    device = layout.Device("XC", "sky130_fd_pr__cap_mim_m3_1", "mim", ("t", "b"), 5000, 5000)
+    tracks = [layout.Track(net, 1, y, 260, x, x) for net, (x, y) in (("t", top), ("b", bottom))]
+    return layout.CapSite(device, shape, dx, dy, (top[0], tracks[0]), (bottom[0], tracks[1]), 0.0)
+
+
+@pytest.mark.parametrize("pad_left, clear", [(6340, True), (6335, False)])
+def test_landing_keeps_off_another_mim_layer(pad_left, clear):
+    # Unrelated metal3 keeps 1.34 um from a MIM cap: 5000 + 1340 = 6340 nm
+    first = site(0, 0, (1000, -3000), (3000, -3000))
+    second = site(6900, 3000, (pad_left + layout.LANDING_M3 // 2, 1000), (11000, -3000))
+    assert layout.clear_of(second, [first]) is clear
+    assert layout.clear_of(first, [second]) is clear
+
+
+@pytest.mark.parametrize("pad_left, clear", [(7100, True), (7095, False)])
+def test_landing_keeps_off_another_plate(pad_left, clear):
+    # A plate may reach further than the keep-out round its MIM layer: 6800 + 300 nm of metal3 spacing
+    first = site(0, 0, (1000, -3000), (3000, -3000), plate_right=6800)
+    second = site(8500, 3000, (pad_left + layout.LANDING_M3 // 2, 1000), (12600, -3000))
+    assert layout.clear_of(second, [first]) is clear
+    assert layout.clear_of(first, [second]) is clear
+
+
+# Placement
+
+class FixedArranger:
+    """Devices 1000 nm wide and 2000 nm high, each with its net at 100 nm from its left edge."""
+
+    def row(self, pieces):
+        return [(piece.members[0], 1500 * index) for index, piece in enumerate(pieces)], 1500 * len(pieces) - 500
+
+    def height(self, piece):
+        return 2000
+
+    def offsets(self, device):
+        return [(device.nets[0], 100)]
+
+
+def test_placement_cost_matches_a_hand_count():
+    devices = [layout.Device(name, "sky130_fd_pr__nfet_01v8", "nfet", (net, "g", "s", "vss"), 1000, 150)
+               for name, net in (("XA", "n1"), ("XB", "n1"), ("XC", "n2"))]
+    pieces = [layout.Piece("nfet", [device]) for device in devices]
+    annealer = layout.Annealer(pieces, FixedArranger(), 2500, [])
+
+    # n1 at 100 and 1600 in row 0, n2 at 100 in row 2, an empty row between: widths 2500 and 1000, heights 2000
+    rows = [[pieces[0], pieces[1]], [], [pieces[2]]]
+    assert annealer.cost(rows) == 1500 + layout.HEIGHT_COST * 4000
+
+    # n1 at 100 in rows 0 and 2 with row 1 skipped: a channel each, two rows spanned, one missing
+    rows = [[pieces[0]], [pieces[2]], [pieces[1]]]
+    expected = 0 + 0 + 2 * layout.ROW_STEP + layout.FEED_STEP
+    assert annealer.cost(rows) == expected + layout.HEIGHT_COST * 6000
+
+    # A row 500 nm over the width costs OVER_COST per nm
+    rows = [[pieces[0], pieces[1], pieces[2]]]
+    assert annealer.cost(rows) == 1500 + layout.OVER_COST * 1500 + layout.HEIGHT_COST * 2000
+
+
+def test_annealing_repeats_with_its_seed():
+    devices = [layout.Device(f"XM{index}", "sky130_fd_pr__nfet_01v8", "nfet", (f"n{index % 3}", "g", "s", "vss"),
+                             1000, 150) for index in range(8)]
+    pieces = [layout.Piece("nfet", [device]) for device in devices]
+    first = layout.Annealer(pieces, FixedArranger(), 4000, []).run(500, 7)
+    second = layout.Annealer(pieces, FixedArranger(), 4000, []).run(500, 7)
+    assert [[piece.members[0].name for piece in row] for row in first] == \
+        [[piece.members[0].name for piece in row] for row in second]
+    assert sorted(piece.members[0].name for row in first for piece in row) == sorted(d.name for d in devices)
 
 
 # Magic
@@ -250,10 +480,22 @@ def test_small_layout_puts_the_switch_in_deep_nwell(small_build):
     layers, _ = layout.read_mag(mag_path)
     island = layout.bound(layers["dnwell"])
     placed = re.findall(r"^use \S+ +(\S+)\n(?:timestamp \d+\n)?transform 1 0 (-?\d+) 0 1 (-?\d+)$", mag_path.read_text(), re.M)
-    inside = [name for name, x, y in placed
-              if island.x1 < int(x) * layout.MAG_UNIT < island.x2 and island.y1 < int(y) * layout.MAG_UNIT < island.y2]
+    # The capacitor may lie over the island, on metal3 and metal4; only the transistors count
+    inside = [name for name, x, y in placed if name != "XC"
+              and island.x1 < int(x) * layout.MAG_UNIT < island.x2 and island.y1 < int(y) * layout.MAG_UNIT < island.y2]
     assert len(placed) == 4
     assert inside == ["XMs"]
+
+
+def test_small_layout_ties_the_island_ring_to_the_supply(small_build):
+    # The deep n-well floats without its tap, and LVS can't see that: the ring needs a via at a corner
+    build, _ = small_build
+    layers, _ = layout.read_mag(build / "mag" / "layout_small.mag")
+    island = layout.bound(layers["dnwell"]).grown(-layout.ISLAND_TAP_TO_DNW)
+    corners = [(island.x2, island.y2), (island.x2, island.y1)]
+    vias = [rect for rect in layers.get("via1", []) + layers.get("m2contact", [])
+            if any(rect.x1 <= x <= rect.x2 and rect.y1 <= y <= rect.y2 for x, y in corners)]
+    assert vias
 
 
 def test_small_layout_size_is_magics(small_build):
