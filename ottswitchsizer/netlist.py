@@ -33,8 +33,8 @@ def load(path):
         if not isinstance(record[key], dict) or not all(isinstance(entry, dict) for entry in record[key].values()):
             raise DesignError(f"{path}: '{key}' must map each name to a table of sizes")
     stages = record["delay_stages"]
-    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 1 or stages % 2 == 0:
-        raise DesignError(f"{path}: delay_stages must be an odd whole number of at least 1, not {stages!r}")
+    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 3 or stages % 2 == 0:
+        raise DesignError(f"{path}: delay_stages must be an odd whole number of at least 3, not {stages!r}")
     return record
 
 

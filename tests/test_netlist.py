@@ -212,7 +212,7 @@ def test_small_width_passes(tmp_path):
     assert elements(output.read_text())["XMs"]["values"]["W"] == "0.001"
 
 
-@pytest.mark.parametrize("stages", [0, 2, 2.5, "three", True])
+@pytest.mark.parametrize("stages", [0, 1, 2, 4, 2.5, "three", True])
 def test_bad_delay_stages_fail(stages, tmp_path, capsys):
     record = committed_record()
     record["delay_stages"] = stages
@@ -222,12 +222,14 @@ def test_bad_delay_stages_fail(stages, tmp_path, capsys):
     assert not output.exists()
 
 
-def test_one_delay_stage_passes(tmp_path):
+def test_five_delay_stages_pass(tmp_path):
     record = committed_record()
-    record["delay_stages"] = 1
+    record["delay_stages"] = 5
     output = tmp_path / "bsw_fast.spice"
-    assert netlist.main([str(write_record(tmp_path / "one.json", record)), "-o", str(output)]) == 0
-    assert "XMhbn2 hb dl1 vss vss" in output.read_text()
+    assert netlist.main([str(write_record(tmp_path / "five.json", record)), "-o", str(output)]) == 0
+    text = output.read_text()
+    assert "XMhbn2 hb dl5 vss vss" in text
+    assert "XM7n2 ng dl4 vss vss" in text
 
 
 @pytest.mark.parametrize("broken", [["devices"], ["devices", "ms"], []])

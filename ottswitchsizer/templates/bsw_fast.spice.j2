@@ -20,16 +20,18 @@
 {{ mos("XMp", "g vdd x vss", "nfet", "mp") }}
 {{ mos("XMd", "x hb vss vss", "nfet", "md") }}
 
-* fast charge of g: pulled up in track, held by a keeper at hold entry, pulled down after the delay line
+* fast charge of g: pulled up in track, held by a keeper through the hold delay, then pulled down
 {{ mos("XM7p", "yg trkb vdd vdd", "pfet", "m7p") }}
-{{ mos("XM7k", "yg hb vdd vdd", "pfet", "keeper") }}
-{{ mos("XM7n", "yg hb vss vss", "nfet", "m7n") }}
+{{ mos("XM7k", "yg dl%d vdd vdd" % (stages - 1), "pfet", "keeper") }}
+{{ mos("XM7n1", "yg trkb ng vss", "nfet", "m7n") }}
+{{ mos("XM7n2", "ng dl%d vss vss" % (stages - 1), "nfet", "m7n") }}
 {{ mos("XM8", "g vdd yg vss", "nfet", "m8") }}
 
 * pre-drive of gi, then lift with g
 {{ mos("XM11", "ygi trkb vdd vdd", "pfet", "m11") }}
-{{ mos("XM11k", "ygi hb vdd vdd", "pfet", "keeper") }}
-{{ mos("XM12", "ygi hb vss vss", "nfet", "m12") }}
+{{ mos("XM11k", "ygi dl%d vdd vdd" % (stages - 1), "pfet", "keeper") }}
+{{ mos("XM12n1", "ygi trkb ngi vss", "nfet", "m12") }}
+{{ mos("XM12n2", "ngi dl%d vss vss" % (stages - 1), "nfet", "m12") }}
 {{ mos("XM10", "gi vdd ygi vss", "nfet", "m10") }}
 {{ mos("XM9", "gi mtg g t", "pfet", "m9") }}
 
