@@ -44,6 +44,9 @@ BODY_PAD_W = 300
 GATE_OFFSET = 400
 POLY_BAR_TO_DIFF = 80
 MCON_END = 60
+LICON_SPACE = 170
+POLY_AROUND_LICON = 80
+LI_AROUND_LICON = 80
 
 # Channels: metal1 tracks, metal2 stubs and jogs
 STUB_W = 260
@@ -52,6 +55,7 @@ WIDE_TRACK_W = 500
 M1_SPACE = 140
 M2_SPACE = 140
 M3_SPACE = 300
+M3_WIDE_SPACE = 400
 M4_SPACE = 300
 TRACK_GAP = 460
 SHORT_TRACK = 600
@@ -59,10 +63,11 @@ CHANNEL_MARGIN = 200
 MAX_JOGS = 20
 ROW_SHIFTS = tuple(range(0, 1000, 100))
 
-# Supply spines: metal2 at the left edge
-WIDE_SPINE_W = 600
+# Supply spines: metal2 at the left edge, with a row of vias to each rail
+WIDE_SPINE_W = 1200
+RAIL_VIA_MARGIN = 60
 SPINE_SPACE = 160
-SPINE_END = 200
+SPINE_END = 300
 SPINE_TO_ROWS = 800
 
 # Gaps between cell outlines
@@ -97,6 +102,13 @@ LANDING_M2 = 400
 LANDING_M3 = 500
 CAP_STEP = 250
 CAP_LIFTS = (0, 2000, 6000)
+
+# The largest capacitor with its bottom plate on a supply gets its own metal3 strap to the supply's spine, where
+# the port is labelled, so that no other device's current flows in its ground return
+STRAP_W = 2000
+STRAP_WEIGHT = 2
+STAR_M2_MARGIN = 60
+STAR_M3_MARGIN = 110
 
 # Net weights of the bootstrapped switch: its boosted nodes, the kicked gate of Mt, the phases that time
 # hold entry, and the sampling path. Other nets weigh 1.
@@ -383,6 +395,7 @@ class MosShape:
     diff_top: int
     diff_bottom: int
     ring: Rect
+    fingers: list = field(default_factory=list)
 
 
 @dataclass
@@ -425,7 +438,8 @@ def mos_shape(cell, layers, fixed, kind):
         raise LayoutError(f"{cell}: no gate contact")
     return MosShape(cell, fixed, outline, bound(layers[well]), stripes, [pad for pad in pads if pad[0].cy > 0],
                     [pad for pad in pads if pad[0].cy < 0], bound(layers[gate]), max(rect.y2 for rect in layers[diff]),
-                    min(rect.y1 for rect in layers[diff]), bound(layers[tap] + layers[tap + "cont"]))
+                    min(rect.y1 for rect in layers[diff]), bound(layers[tap] + layers[tap + "cont"]),
+                    sorted(layers[gate], key=lambda rect: rect.cx))
 
 
 def mim_shape(cell, layers, fixed):
@@ -1087,7 +1101,8 @@ class Track:
 
 @dataclass
 class CapSite:
-    """A capacitor at one offset, with its landings: (x, track) for each plate."""
+    """A capacitor at one offset, with its landings: (x, track) for each plate. A strapped capacitor's bottom
+    plate has a strap to its supply's spine instead of a landing."""
     device: Device
     shape: MimShape
     dx: int
@@ -1095,14 +1110,17 @@ class CapSite:
     top: tuple
     bottom: tuple
     cost: float
+    strap: Rect = None
 
     def at(self, rect):
         return rect.moved(self.dx, self.dy)
 
     @property
     def keepout(self):
-        """Where other metal3 may not go: near the MIM layer, or within spacing of the plate."""
-        return [self.at(self.shape.capm).grown(CAP_KEEPOUT), self.at(self.shape.plate).grown(M3_SPACE)]
+        """Where other metal3 may not go: near the MIM layer, or within spacing of the plate, which is wider than
+        3 um and so needs the wide-metal spacing (met3.3d)."""
+        keepout = [self.at(self.shape.capm).grown(CAP_KEEPOUT), self.at(self.shape.plate).grown(M3_WIDE_SPACE)]
+        return keepout + ([self.strap.grown(M3_WIDE_SPACE)] if self.strap else [])
 
     def top_tab(self):
         x, track = self.top
@@ -1119,9 +1137,11 @@ class CapSite:
         return Rect(x - LANDING_M3 // 2, plate.y2 - TAB_OVERLAP, x + LANDING_M3 // 2, track.y + LANDING_M3 // 2)
 
     def metal3(self):
-        """Metal3 of this site that other capacitors must keep clear of: the plate, its tab and the top landing."""
+        """Metal3 of this site that other capacitors must keep clear of: the plate, its tab or strap and the
+        top landing."""
         x, track = self.top
-        return [self.at(self.shape.plate), self.bottom_tab(), centred(x, track.y, LANDING_M3, LANDING_M3)]
+        return [self.at(self.shape.plate), self.strap if self.strap else self.bottom_tab(),
+                centred(x, track.y, LANDING_M3, LANDING_M3)]
 
     def metal4(self):
         return [self.at(self.shape.outline), self.top_tab()]
@@ -1142,6 +1162,7 @@ class Builder:
         self.plan = Plan(cell, ports)
         self.wide = {SUPPLY, SUBSTRATE} | WIDE_NETS
         self.metal2, self.pads, self.tracks = [], {}, []
+        self.spines, self.stars, self.strapped = {}, {}, set()
 
     def shape(self, device):
         return self.shapes[device_key(device)]
@@ -1305,7 +1326,7 @@ class Builder:
                     getattr(entry, side).append(terminal)
         for net, entry in entries.items():
             if net in self.spine_x:
-                entry.low = min(entry.low, self.spine_x[net])
+                entry.low = min(entry.low, self.spine_x[net] - WIDE_SPINE_W // 2 + PAD_LONG // 2)
             entry.high = max(entry.high, entry.low + SHORT_TRACK)
         return entries
 
@@ -1389,7 +1410,11 @@ class Builder:
                         jogs.setdefault((net, x), []).append(centre)
                     self.track_vias(net, sorted({t.x for t, _ in ends} | set(entry.jogs)), centre)
                     if net in self.spine_x:
-                        self.plan.add("via1", centred(self.spine_x[net], centre, VIA1, VIA1))
+                        x = self.spine_x[net]
+                        self.plan.add("via1", Rect(x - WIDE_SPINE_W // 2 + RAIL_VIA_MARGIN,
+                                                   centre - width // 2 + RAIL_VIA_MARGIN,
+                                                   x + WIDE_SPINE_W // 2 - RAIL_VIA_MARGIN,
+                                                   centre + width // 2 - RAIL_VIA_MARGIN))
                         rails.setdefault(net, []).append(centre)
             for (net, x), ys in jogs.items():
                 self.stub(net, x, min(ys), max(ys))
@@ -1398,7 +1423,7 @@ class Builder:
             spine = Rect(x - WIDE_SPINE_W // 2, min(ys) - SPINE_END, x + WIDE_SPINE_W // 2, max(ys) + SPINE_END)
             self.plan.add("metal2", spine)
             self.metal2.append((net, spine))
-            self.pads.setdefault(net, []).append(Rect(spine.x1, spine.y1, spine.x2, spine.y1 + PAD_LONG))
+            self.spines[net] = spine
             self.plan.wire(net, spine.height)
         self.plan.spines = len(rails)
 
@@ -1483,22 +1508,31 @@ class Builder:
         pads = [(placed.at(contact), placed.at(poly), placed.at(local))
                 for contact, poly, local in (shape.low_pads if placed.low else shape.pads)]
         pad_y = pads[0][0].cy
+        contacts = [contact for contact, _, _ in pads]
         if device.nf > 1:
+            # The kit contacts the fingers at alternate ends; the bar takes a contact over every finger
+            extra = [centred(placed.x + finger.cx, pad_y, MCON, MCON) for finger in shape.fingers
+                     if all(abs(placed.x + finger.cx - contact.cx) >= MCON + LICON_SPACE for contact in contacts)]
+            contacts = sorted(contacts + extra, key=lambda rect: rect.cx)
             gates = placed.at(shape.gates)
+            left = min(gates.x1, pads[0][1].x1, contacts[0].x1 - POLY_AROUND_LICON)
+            right = max(gates.x2, pads[-1][1].x2, contacts[-1].x2 + POLY_AROUND_LICON)
             if placed.low:
-                bar = Rect(min(gates.x1, pads[0][1].x1), min(poly.y1 for _, poly, _ in pads),
-                           max(gates.x2, pads[-1][1].x2), placed.y + shape.diff_bottom - POLY_BAR_TO_DIFF)
+                bar = Rect(left, min(poly.y1 for _, poly, _ in pads), right,
+                           placed.y + shape.diff_bottom - POLY_BAR_TO_DIFF)
             else:
-                bar = Rect(min(gates.x1, pads[0][1].x1), placed.y + shape.diff_top + POLY_BAR_TO_DIFF,
-                           max(gates.x2, pads[-1][1].x2), max(poly.y2 for _, poly, _ in pads))
+                bar = Rect(left, placed.y + shape.diff_top + POLY_BAR_TO_DIFF, right,
+                           max(poly.y2 for _, poly, _ in pads))
             self.plan.add("poly", bar)
-            if len(pads) > 1:
-                self.plan.add("locali", Rect(pads[0][2].x1, pads[0][2].y1, pads[-1][2].x2, pads[0][2].y2))
+            self.plan.add("locali", Rect(contacts[0].x1 - LI_AROUND_LICON, pads[0][2].y1,
+                                         contacts[-1].x2 + LI_AROUND_LICON, pads[0][2].y2))
+            for contact in extra:
+                self.plan.add("polycont", contact)
         gate_x = placed.x + shape.stripes[0][0] - GATE_OFFSET
-        for contact, _, _ in pads:
+        for contact in contacts:
             self.plan.add("mcon", centred(contact.cx, contact.cy, MCON, MCON))
         self.plan.add("metal1", Rect(gate_x - PAD_LONG // 2, pad_y - VIA1 // 2,
-                                     pads[-1][0].cx + MCON // 2 + MCON_END, pad_y + VIA1 // 2))
+                                     contacts[-1].cx + MCON // 2 + MCON_END, pad_y + VIA1 // 2))
 
     # Capacitors
 
@@ -1506,6 +1540,7 @@ class Builder:
         """Put every capacitor at the offset with the shortest weighted tabs; try each order of placing them."""
         if not mims:
             return
+        self.strapped = strapped_capacitors(mims, self.spines)
         orders = itertools.permutations(mims) if len(mims) <= 4 else [sorted(mims, key=lambda d: -d.w * d.l)]
         best = None
         for order in orders:
@@ -1534,11 +1569,11 @@ class Builder:
         shape = self.shape(device)
         top_net, bottom_net = device.nets
         box = bound([self.rows_box()] + [site.at(site.shape.outline) for site in sites])
-        landed = [site.top for site in sites] + [site.bottom for site in sites]
+        landed = [site.top for site in sites] + [site.bottom for site in sites if site.bottom]
         free = {id(track): self.track_free(track, landed) for track in self.tracks}
         top_tracks = [track for track in self.tracks if track.net == top_net]
         bottom_tracks = [track for track in self.tracks if track.net == bottom_net]
-        if not top_tracks or not bottom_tracks:
+        if not top_tracks or not (bottom_tracks or device.name in self.strapped):
             raise LayoutError(f"{device.name}: a plate's net has no track to land on")
         best = None
         for track in top_tracks:
@@ -1567,6 +1602,13 @@ class Builder:
             top_cost = net_weight(top_net) * (top_reach + spot[1])
             if limit is not None and top_cost >= limit:
                 continue
+            if device.name in self.strapped:
+                for strap in self.straps(shape, dx, dy, self.spines[bottom_net], (spot[0], track)):
+                    site = CapSite(device, shape, dx, dy, (spot[0], track), None,
+                                   top_cost + STRAP_WEIGHT * strap.width, strap)
+                    if self.finish(site, box, limit):
+                        found.append(site)
+                continue
             for other in bottom_tracks:
                 if other.y + VIA2 // 2 + VIA2_TO_CAP <= capm.y1 + dy:
                     reach = plate.y1 + dy - other.y
@@ -1581,22 +1623,47 @@ class Builder:
                     continue
                 site = CapSite(device, shape, dx, dy, (spot[0], track), (place[0], other),
                                top_cost + net_weight(bottom_net) * (reach + place[1]))
-                grown = box.union(site.at(shape.outline)).union(site.top_tab()).union(site.bottom_tab())
-                site.cost += AREA_COST * (grown.width * grown.height - box.width * box.height) / 1000
-                site.cost += LIMIT_COST * (max(0, grown.width - BLOCK_LIMIT) + max(0, grown.height - BLOCK_LIMIT))
-                if limit is None or site.cost < limit:
-                    site.cost += self.cover(site)
-                if limit is None or site.cost < limit:
+                if self.finish(site, box, limit):
                     found.append(site)
         return found
 
+    def finish(self, site, box, limit):
+        """Add the costs of area and cover to a site; True if it stays cheaper than limit."""
+        grown = box.union(site.at(site.shape.outline)).union(site.top_tab()).union(site.metal3()[1])
+        site.cost += AREA_COST * (grown.width * grown.height - box.width * box.height) / 1000
+        site.cost += LIMIT_COST * (max(0, grown.width - BLOCK_LIMIT) + max(0, grown.height - BLOCK_LIMIT))
+        if limit is None or site.cost < limit:
+            site.cost += self.cover(site)
+        return limit is None or site.cost < limit
+
+    def straps(self, shape, dx, dy, spine, top):
+        """Straps from a bottom plate to its spine: wide metal3 bands level with the plate's foot, middle and head,
+        each clear of the capacitor's own top landing. The via2 array at the spine's end keeps off the MIM layer."""
+        plate, capm = shape.plate.moved(dx, dy), shape.capm.moved(dx, dy)
+        x, track = top
+        landing = centred(x, track.y, LANDING_M3, LANDING_M3)
+        found = []
+        for y in (plate.y1, plate.cy - STRAP_W // 2, plate.y2 - STRAP_W):
+            if plate.x1 >= spine.x2:
+                strap = Rect(spine.x1, y, plate.x1 + TAB_OVERLAP, y + STRAP_W)
+            elif plate.x2 <= spine.x1:
+                strap = Rect(plate.x2 - TAB_OVERLAP, y, spine.x2, y + STRAP_W)
+            else:
+                strap = Rect(min(spine.x1, plate.x1), y, max(spine.x2, plate.x1), y + STRAP_W)
+            if not separated(star_vias(spine, strap), capm, VIA2_TO_CAP):
+                continue
+            if not separated(strap, landing, M3_WIDE_SPACE):
+                continue
+            found.append(strap)
+        return found
+
     def cover(self, site):
-        """Cost of the other nets' tracks under a capacitor's bottom plate, which they couple to."""
-        plate = site.at(site.shape.plate)
+        """Cost of the other nets' tracks under a capacitor's bottom plate and its strap, which they couple to."""
         total = 0.0
-        for track in self.tracks:
-            if track.net not in site.device.nets and plate.y1 <= track.y <= plate.y2:
-                total += net_weight(track.net) * max(0, min(track.high, plate.x2) - max(track.low, plate.x1))
+        for rect in [site.at(site.shape.plate)] + ([site.strap] if site.strap else []):
+            for track in self.tracks:
+                if track.net not in site.device.nets and rect.y1 <= track.y <= rect.y2:
+                    total += net_weight(track.net) * max(0, min(track.high, rect.x2) - max(track.low, rect.x1))
         return COVER_COST * total
 
     def track_free(self, track, landed):
@@ -1614,7 +1681,12 @@ class Builder:
     def draw_site(self, site):
         placed = Placed(site.device, site.shape, site.dx, site.dy)
         self.plan.placed.append(placed)
-        for plate, (x, track) in (("top", site.top), ("bottom", site.bottom)):
+        if site.strap:
+            self.draw_strap(site.device.nets[1], site.strap)
+        for plate, landing in (("top", site.top), ("bottom", site.bottom)):
+            if landing is None:
+                continue
+            x, track = landing
             if x < track.low or x > track.high:
                 low, high = min(x, track.low), max(x, track.high)
                 self.plan.add("metal1", Rect(low - PAD_LONG // 2, track.y - track.width // 2,
@@ -1634,18 +1706,58 @@ class Builder:
                 self.plan.add("metal3", tab)
             self.plan.wire(track.net, tab.height)
 
+    def draw_strap(self, net, strap):
+        """The plate's own strap, and the star where it meets the spine: a via2 array under the port's label,
+        the only place where the rest of the supply joins it. The spine grows to reach the star if needed."""
+        spine = self.spines[net]
+        star = Rect(spine.x1, strap.y1, spine.x2, strap.y2)
+        self.plan.add("metal3", strap)
+        self.plan.add("via2", star_vias(spine, strap))
+        if star.y1 < spine.y1 or star.y2 > spine.y2:
+            reach = Rect(spine.x1, min(spine.y1, star.y1), spine.x2, max(spine.y2, star.y2))
+            self.plan.add("metal2", reach)
+            self.metal2.append((net, reach))
+            self.plan.wire(net, reach.height - spine.height)
+        self.stars[net] = star
+        self.plan.wire(net, strap.width)
+
     # Ports
 
     def label_ports(self):
-        """Label every port on the metal2 pad of its net nearest the block's edge."""
+        """Label every port on the metal2 pad of its net nearest the block's edge. A supply is labelled on an end
+        of its spine, which reaches every rail through a row of vias, or on the star of its strapped capacitor."""
         box = self.plan.outline
         for port in self.ports:
+            if port in self.stars:
+                self.plan.labels.append((port, "metal3", self.stars[port]))
+                continue
             pads = self.pads.get(port)
+            if port in self.spines:
+                spine = self.spines[port]
+                pads = [Rect(spine.x1, spine.y1, spine.x2, spine.y1 + PAD_LONG),
+                        Rect(spine.x1, spine.y2 - PAD_LONG, spine.x2, spine.y2)]
             if not pads:
                 raise LayoutError(f"port {port} has no metal2 pad to label")
             pad = min(pads, key=lambda rect: (min(rect.x1 - box.x1, box.x2 - rect.x2, rect.y1 - box.y1, box.y2 - rect.y2),
                                               rect.x1, rect.y1))
             self.plan.labels.append((port, "metal2", pad))
+
+
+def strapped_capacitors(mims, spines):
+    """Names of the capacitors that get their own strap: on each supply with a spine, the largest one with its
+    bottom plate there. A supply has one port, so only one strap can meet the rest of it there."""
+    largest = {}
+    for device in mims:
+        net = device.nets[1]
+        if net in spines and (net not in largest or device.w * device.l > largest[net].w * largest[net].l):
+            largest[net] = device
+    return {device.name for device in largest.values()}
+
+
+def star_vias(spine, strap):
+    """The via2 array joining a spine to a plate's strap, within both by their enclosures."""
+    return Rect(spine.x1 + STAR_M2_MARGIN, strap.y1 + STAR_M3_MARGIN, spine.x2 - STAR_M2_MARGIN,
+                strap.y2 - STAR_M3_MARGIN)
 
 
 def clear_of(site, sites):
@@ -1757,7 +1869,7 @@ def box(rect):
     return f"box values {um(rect.x1)} {um(rect.y1)} {um(rect.x2)} {um(rect.y2)}"
 
 
-PAINT_ORDER = ("dnwell", "nwell", "pwell", "poly", "locali", "mcon", "metal1", "via1",
+PAINT_ORDER = ("dnwell", "nwell", "pwell", "poly", "locali", "polycont", "mcon", "metal1", "via1",
                "metal2", "via2", "metal3", "via3", "metal4")
 
 # Print the outline, every rule's count and the total, for magic_figures()

@@ -129,13 +129,23 @@ def test_script_places_every_device_with_its_sizes(small_script):
 
 
 def test_script_labels_every_port_in_order(small_script):
-    labels = re.findall(r"label (\S+) c metal2; port make (\d+)$", small_script, re.M)
-    assert labels == [(port, str(index)) for index, port in enumerate(PORTS, 1)]
+    labels = re.findall(r"label (\S+) c (metal[23]); port make (\d+)$", small_script, re.M)
+    assert [(port, index) for port, _, index in labels] == [(port, str(index)) for index, port in enumerate(PORTS, 1)]
+
+    # The capacitor's ground return is labelled where its strap meets the spine, on metal3
+    assert [layer for port, layer, _ in labels if port == "vss"] == ["metal3"]
+    assert {layer for port, layer, _ in labels if port != "vss"} == {"metal2"}
 
 
 def test_script_puts_the_switch_in_one_island(small_script):
     assert small_script.count("paint dnwell") == 1
     assert small_script.count("sky130::guard_ring") == 1
+
+
+def test_script_adds_a_gate_contact_over_each_finger(small_script):
+    # The kit contacts XMn's two fingers at alternate ends, so its bar gets one more contact; XMs, at L = 0.5 um,
+    # has one over each finger already
+    assert len(re.findall(r"^box values .*; paint polycont$", small_script, re.M)) == 1
 
 
 def test_script_names_its_generator(small_script):
@@ -343,13 +353,83 @@ def test_landing_keeps_off_another_mim_layer(pad_left, clear):
     assert layout.clear_of(first, [second]) is clear
 
 
-@pytest.mark.parametrize("pad_left, clear", [(7100, True), (7095, False)])
+@pytest.mark.parametrize("pad_left, clear", [(7200, True), (7195, False)])
 def test_landing_keeps_off_another_plate(pad_left, clear):
-    # A plate may reach further than the keep-out round its MIM layer: 6800 + 300 nm of metal3 spacing
+    # A plate may reach further than the keep-out round its MIM layer. Plates are wider than 3 um, so the
+    # spacing is the wide-metal one (met3.3d): 6800 + 400 nm
     first = site(0, 0, (1000, -3000), (3000, -3000), plate_right=6800)
     second = site(8500, 3000, (pad_left + layout.LANDING_M3 // 2, 1000), (12600, -3000))
     assert layout.clear_of(second, [first]) is clear
     assert layout.clear_of(first, [second]) is clear
+
+
+# Sampling capacitor's strap
+
+def strapped(strap_y, landing):
+    """A 5 um capacitor at (0, 0) whose bottom plate is strapped at strap_y, with its top landing at landing."""
+    first = site(0, 0, landing, (3000, -3000))
+    first.bottom, first.strap = None, Rect(-6000, strap_y, -100, strap_y + layout.STRAP_W)
+    return first
+
+
+@pytest.mark.parametrize("pad_bottom, clear", [(2400, True), (2395, False)])
+def test_landing_keeps_off_another_capacitors_strap(pad_bottom, clear):
+    # The strap joins the plate, so it keeps the wide-metal spacing too: 0 + 2000 + 400 nm
+    first = strapped(0, (1000, -3000))
+    second = site(-3500, 7000, (-3000, pad_bottom + layout.LANDING_M3 // 2), (-1000, 14000))
+    assert layout.clear_of(second, [first]) is clear
+    assert layout.clear_of(first, [second]) is clear
+
+
+def strap_builder():
+    builder = layout.Builder("count", [], [], {})
+    builder.spines["vss"] = Rect(0, -20000, layout.WIDE_SPINE_W, 20000)
+    return builder
+
+
+def cap_shape(capm_left):
+    """A 5 um MIM layer from capm_left, in a plate 40 nm larger on every side."""
+    capm = Rect(capm_left, 0, capm_left + 5000, 5000)
+    return layout.MimShape("cap", capm.grown(40), capm.grown(40), capm.grown(40), capm, capm, capm)
+
+
+@pytest.mark.parametrize("capm_left, count", [(1240, 3), (1235, 0)])
+def test_star_vias_keep_off_the_capacitor(capm_left, count):
+    # The via2 array ends 60 nm inside the 1200 nm spine, and via2 keeps 100 nm from the MIM layer (capm.8)
+    builder = strap_builder()
+    track = layout.Track("out", 1, -10000, 500, 0, 0)
+    straps = builder.straps(cap_shape(capm_left), 0, 0, builder.spines["vss"], (3000, track))
+    assert len(straps) == count
+    for strap in straps:
+        assert layout.star_vias(builder.spines["vss"], strap).x2 == 1140
+
+
+@pytest.mark.parametrize("landing_top, heights", [(-440, [-40, 1500, 3040]), (-435, [1500, 3040])])
+def test_strap_keeps_off_its_own_landing(landing_top, heights):
+    # Straps lie at the plate's foot, middle and head (plate from -40 to 5040 nm, 2000 nm straps). The
+    # foot one needs 400 nm to the 500 nm landing of the top plate's net under the plate.
+    builder = strap_builder()
+    track = layout.Track("out", 1, landing_top - layout.LANDING_M3 // 2, 500, 0, 0)
+    straps = builder.straps(cap_shape(3000), 0, 0, builder.spines["vss"], (2000, track))
+    assert [strap.y1 for strap in straps] == heights
+    assert {(strap.x1, strap.x2) for strap in straps} == {(0, 2960 + layout.TAB_OVERLAP)}
+
+
+def test_strap_reaches_a_plate_left_of_the_spine():
+    builder = strap_builder()
+    track = layout.Track("out", 1, -10000, 500, 0, 0)
+    straps = builder.straps(cap_shape(-8000), 0, 0, builder.spines["vss"], (-6000, track))
+    assert {(strap.x1, strap.x2) for strap in straps} == {(-2960 - layout.TAB_OVERLAP, layout.WIDE_SPINE_W)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_capacitor_on_a_supply_gets_the_strap(order):
+    caps = [layout.Device(name, "sky130_fd_pr__cap_mim_m3_1", "mim", nets, size, size)
+            for name, nets, size in (("XCa", ("out", "vss"), 5000), ("XCb", ("hold", "vss"), 5005),
+                                     ("XCc", ("t", "b"), 20000))]
+    spines = {"vss": Rect(0, 0, 1200, 1000), "vdd": Rect(1360, 0, 2560, 1000)}
+    assert layout.strapped_capacitors(caps[::order], spines) == {"XCb"}
+    assert layout.strapped_capacitors(caps[::order], {}) == set()
 
 
 # Placement
@@ -453,7 +533,7 @@ def test_small_layout_is_clean_and_written(small_build):
     assert report["drc_total"] == 0
     assert Path(report["gds"]).stat().st_size > 0
     mag = Path(report["mag"]).read_text()
-    ports = re.findall(r"^rlabel metal2 (?:-?\d+ ){5}(\S+)\nport (\d+) ", mag, re.M)
+    ports = re.findall(r"^rlabel metal[23] (?:-?\d+ ){5}(\S+)\nport (\d+) ", mag, re.M)
     assert ports == [(port, str(index)) for index, port in enumerate(PORTS, 1)]
 
 
@@ -506,3 +586,60 @@ def test_small_layout_size_is_magics(small_build):
     _, fixed = layout.read_mag(build / "mag" / "layout_small.mag")
     assert (fixed.x1, fixed.y1) == (0, 0)
     assert 0 <= fixed.x2 - report["width_um"] * 1000 < 10 and 0 <= fixed.y2 - report["height_um"] * 1000 < 10
+
+
+def mag_labels(text):
+    return {name: (layer, Rect(*(int(value) * layout.MAG_UNIT for value in corners)))
+            for layer, *corners, name in re.findall(r"^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$",
+                                                     text, re.M)}
+
+
+def overlapping(first, second):
+    return first.x1 < second.x2 and second.x1 < first.x2 and first.y1 < second.y2 and second.y1 < first.y2
+
+
+def test_small_layout_straps_the_capacitor_to_the_vss_port_alone(small_build):
+    # The metal3 joined to the vss label reaches the plate and goes down only through the star under the label
+    build, _ = small_build
+    mag_path = build / "mag" / "layout_small.mag"
+    text = mag_path.read_text()
+    layers, _ = layout.read_mag(mag_path)
+    layer, star = mag_labels(text)["vss"]
+    assert layer == "metal3"
+
+    # Magic keeps a via's area on its own layer, so the vias count as part of the metal3 they touch
+    pieces = [("metal3", rect) for rect in layers["metal3"]]
+    pieces += [(via, rect) for via in ("via2", "via3") for rect in layers.get(via, [])]
+    joined, grown = [], True
+    while grown:
+        grown = False
+        for piece in pieces:
+            if piece not in joined and (piece[1].touches(star) or any(piece[1].touches(rect) for _, rect in joined)):
+                joined.append(piece)
+                grown = True
+    down = [rect for layer, rect in joined if layer == "via2"]
+    assert down and all(star.x1 <= via.x1 and via.x2 <= star.x2 and star.y1 <= via.y1 and via.y2 <= star.y2
+                        for via in down)
+    assert not [rect for layer, rect in joined if layer == "via3"]
+
+    cells = dict((name, cell) for cell, name in re.findall(r"^use (\S+) +(\S+)$", text, re.M))
+    x, y = map(int, re.search(r"^use \S+ +XC\n(?:timestamp \d+\n)?transform 1 0 (-?\d+) 0 1 (-?\d+)$", text,
+                              re.M).groups())
+    cap, _ = layout.read_mag(build / "mag" / f"{cells['XC']}.mag")
+    plate = layout.bound(cap["metal3"]).moved(x * layout.MAG_UNIT, y * layout.MAG_UNIT)
+    assert any(rect.touches(plate) for layer, rect in joined if layer == "metal3")
+
+
+def test_small_layout_joins_rails_to_spines_with_via_rows(small_build):
+    build, _ = small_build
+    layers, _ = layout.read_mag(build / "mag" / "layout_small.mag")
+    rows = [via for via in layers["via1"] if via.width == layout.WIDE_SPINE_W - 2 * layout.RAIL_VIA_MARGIN
+            and via.height == layout.WIDE_TRACK_W - 2 * layout.RAIL_VIA_MARGIN]
+    assert len(rows) >= 2
+
+
+def test_small_layout_labels_vdd_on_an_end_of_its_spine(small_build):
+    build, _ = small_build
+    layer, label = mag_labels((build / "mag" / "layout_small.mag").read_text())["vdd"]
+    assert layer == "metal2"
+    assert (label.width, label.height) == (layout.WIDE_SPINE_W, layout.PAD_LONG)
