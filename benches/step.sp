@@ -9,8 +9,8 @@ Ven en 0 {vdd}
 * clock: track while high, 4.5 ns between the 50 % points
 Vclk clk 0 PULSE(0 {vdd} 5.5n 50p 50p 4.45n 10n)
 
-* input steps in the hold phase: 0.4 0.4 1.4 1.4 0.4 0.4 V by cycle
-Vsrc vsrc 0 PWL(0 0.4 21n 0.4 21.05n 1.4 41n 1.4 41.05n 0.4)
+* input steps in the middle of the hold phase: 0.4 0.4 1.4 1.4 0.4 0.4 V by cycle
+Vsrc vsrc 0 PWL(0 0.4 23n 0.4 23.05n 1.4 43n 1.4 43.05n 0.4)
 Rs vsrc vin 25
 
 Xdut vin vout clk en vdd 0 bsw_fast
