@@ -52,7 +52,9 @@ You can probe these from a testbench as v(xdut.NAME).
    * - trk, trkb
      - track phase from the clock gate
    * - hb
-     - hold phase: rises one delay line after trk falls, falls as soon as trk rises
+     - hold phase for Mb and Md: rises one delay line after trk falls, falls as soon as trk rises
+   * - yg, ygi
+     - fast-charge and pre-drive nodes: pulled up while trkb is low, held by keepers through the delay line, pulled down after it
    * - k
      - drive of the kick capacitor C1, the inverse of trk
 
@@ -64,12 +66,12 @@ In track, Mi connects b to vin, Mt passes t to g, and M9 lifts gi with g, so Ms 
 Hold entry runs in three steps, set by the block's own phases:
 
 1. trk falls. Mtn opens at once, and k rises one gate later. C1 kicks mtg up towards t, which turns Mt and M9 off and turns Mgb and Mgib on.
-2. Mgb and Mgib pull g and gi down to b, which stops by itself at b, so Ms and Mi are off while b still sits at vin. As g falls below t, Mtp turns on and holds mtg at t. The fast-charge drivers (M7, M11) stop pulling up as soon as trk falls and pull down only later, so they do not fight this step.
-3. hb rises after the three-stage delay line. Mb pulls b to vss, and g and gi follow b through Mgb and Mgib, so t minus g never exceeds Vb. Md, M7n and M12 then take g and gi the rest of the way to vss, and Mc recharges Cb from vdd for the remainder of the hold phase.
+2. Mgb and Mgib pull g and gi down to b, which stops by itself at b, so Ms and Mi are off while b still sits at vin. As g falls below t, Mtp turns on and holds mtg at t. The fast-charge drivers (M7, M11) stop pulling up as soon as trkb rises, and weak keepers hold yg and ygi at vdd until the delay line has run, so the drivers neither fight this step nor float.
+3. hb rises after the three-stage delay line. Mb pulls b to vss, and g and gi follow b through Mgb and Mgib, so t minus g never exceeds Vb. Md and the pull-downs of yg and ygi (M7n, M12n, enabled by the delay line) then take g and gi the rest of the way to vss, and Mc recharges Cb from vdd for the remainder of the hold phase.
 
-The delay line is made of short inverters loaded by MOS capacitors rather than long-channel inverters. Long channels gave a large Miller overshoot on their outputs (see doc/overshoot.rst).
+The delay line is made of short inverters loaded by MOS capacitors rather than long-channel inverters. Long channels gave a large Miller overshoot on their outputs (see "Rail overshoot of bsw_fast").
 
-At the start of track, hb falls as soon as trk rises, M7 and M11 pre-charge g and gi through M8 and M10 (gates on vdd), and Mtn with the falling k pulls mtg down so that Mt connects t to g.
+At the start of track, trkb falls one gate after clk, which turns the pull-downs of yg and ygi off and their pull-ups on at once, so M7 and M11 pre-charge g and gi through M8 and M10 (gates on vdd). One gate later trk rises: hb falls and releases b, and Mtn with the falling k pulls mtg down so that Mt connects t to g.
 
 Clock gate
 ----------
@@ -108,11 +110,11 @@ Names in brackets are those of Fig. 4 of the reference.
    * - Mb; Mp and Md
      - nfet_01v8
      - ground b; discharge g, Mp with gate on vdd
-   * - M7 [M7], M8 [M8]
-     - released driver and nfet with gate on vdd
+   * - M7 [M7], M7k, M8 [M8]
+     - driver with keeper, and nfet with gate on vdd
      - fast charge of g
-   * - M11, M12 [M11, M12], M10 [M10]
-     - released driver and nfet with gate on vdd
+   * - M11, M11k, M12 [M11, M12], M10 [M10]
+     - driver with keeper, and nfet with gate on vdd
      - pre-drive of gi
    * - C1, Mkp, Mkn [C1, M14, M15]
      - cap_mim_m3_1 and its driver
@@ -127,4 +129,4 @@ Names in brackets are those of Fig. 4 of the reference.
 Results
 -------
 
-The figures of the step and stress benches over the 13 corners are in doc/results_bsw_fast.rst with the run that made them. Every row that is not met is listed in signoff/pending.
+The figures of the step and stress benches over the 13 corners are in "bsw_fast results", with the run that made them. Every row that is not met is listed in signoff/pending.

@@ -45,7 +45,9 @@ The long-channel stages were slow to pull their output against a fast input edge
 
 In attempt 1 the worst devices were M12 and M7n, whose drains (ygi and yg) floated for the hold delay after the pull-ups were released, which left them open to coupling from gi and g through M10 and M8. Attempt 2 holds both nodes with keepers, which cut the overshoot by another 73 mV.
 
+Commit 2bfe417 moved the pull-downs of yg and ygi onto trkb and the delay line. On its schematic, the run named in "bsw_fast results" gives 2.1255 V (vgs) and 2.1221 V (vgd) for the rail-tied logic at ff_1v98_m40, both at the latch NAND (XMqbn2), so 146 mV. On its extracted layout the same corner gives 2.1779 V and 2.2490 V, at the track NAND (XMtrkbn2) and the last delay stage (XMdl3p): the wiring slows the edges that drive them and adds 123 mV.
+
 What remains
 ------------
 
-At 162 mV the worst devices are the fast-charge drivers again, XMtn, whose source b dips below vss at the first track phase after enable, and the latch NAND (XMqbn2). The next attempts are slew-controlled drivers and Miller-neutralised stages, and holding b during the start of track. If none of them meets the row, it stays binding and unmet, and the best figure is printed with this analysis.
+On the schematic the worst devices are the latch NAND and the fast-charge drivers. After extraction the worst are the track NAND and the last delay stage, which drives the large hold NOR. The next attempts are slew-controlled drivers and Miller-neutralised stages, and holding b during the start of track. If none of them meets the row, it stays binding and unmet, and the best figure is printed with this analysis.
