@@ -53,8 +53,8 @@ Findings of the first review
    * - DR8
      - The CI budget overran 60 minutes.
      - medium
-     - The budget was measured on one extracted run of each bench and one 1.1 us sine transient ("CI budget of bsw_fast").
-     - CI wall time, printed by .ci/run
+     - The budget was measured on one extracted run of each bench and one 1.1 us sine transient ("CI budget of bsw_fast"). Today's sign-off takes 58 processor-minutes, about 30 minutes on 2 cores, but an extracted dynamic run takes 17 minutes, so the dynamic bench must be made cheaper per run before it joins CI.
+     - CI wall time, printed by .ci/run. Pending: ottswitchsizer:bench:dynamic
    * - DR9
      - Ms width halved cannot fail settling for any Ms that meets SFDR.
      - medium
