@@ -33,6 +33,10 @@ The SKY130 PDK is taken from `$PDK_ROOT` (sky130A). `.ci/run` creates `.venv`, i
 
 Only a last line of `SIGNOFF PASS` from signoff means that a block is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
+## Status
+
+bsw_fast has its first hand sizing, a transistor-level schematic, step and stress testbenches over all 13 corners, and a layout that is clean in DRC and LVS. On the extracted layout it meets settling at every corner and misses the boost time, the 1.98 V stress rows and the project's own junction row. signoff/pending lists every open row with the figure reached. You find the details in doc/: the block guide ("bsw_fast, the fast-charge bootstrapped switch"), the first sizing, the results with the run that made them, the design review, the rail-overshoot record and the measured CI budget. bsw_conv is not built yet.
+
 ## Ports
 
 Both blocks have the same ports.
