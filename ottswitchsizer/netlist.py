@@ -97,7 +97,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         record = load(args.design)
-        text = render(record, args.design)
+        # Name the record by its folder and file only, so the header is the same from any working folder
+        design = Path(args.design).resolve()
+        text = render(record, f"{design.parent.name}/{design.name}")
     except (DesignError, jinja2.TemplateError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 2
