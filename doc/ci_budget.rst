@@ -26,11 +26,11 @@ One run of each bench
      - 16 min 47 s
      - `signoff sim signoff/bsw_fast.toml sine_budget --corner tt` (benches/sine_budget.sp, reltol 1e-5), under time
    * - 1.1 us sine on the schematic
-     - the same
-     - 51 s
-     - `signoff sim signoff/bsw_fast.toml sine_budget --corner tt --schematic`, under time
+     - 1100 ns, 124,190 time points
+     - 43 s
+     - `signoff sim signoff/bsw_fast.toml sine_budget --corner tt --schematic` on the same netlist, under /usr/bin/time (signoff's own share included)
 
-The extracted netlist has 1615 wiring resistors and 798 wiring capacitors around 87 device fingers (the 62 devices of the schematic), and every bench spends most of its time on them: the sine takes about 20 times as long after extraction as on the schematic.
+The extracted netlist has 1615 wiring resistors and 798 wiring capacitors around 87 device fingers (the 62 devices of the schematic), and every bench spends most of its time on them: the sine takes about 23 times as long after extraction as on the schematic.
 
 The whole sign-off run
 ----------------------
