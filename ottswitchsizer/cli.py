@@ -9,6 +9,7 @@ SUBCOMMANDS = {
     "stress-deck": "ottswitchsizer.stressgen",
     "read": "ottswitchsizer.readers",
     "layout": "ottswitchsizer.layout",
+    "fft": "ottswitchsizer.fft",
 }
 
 USAGE = "usage: python -m ottswitchsizer {%s} ..." % ",".join(SUBCOMMANDS)
