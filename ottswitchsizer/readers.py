@@ -15,6 +15,7 @@ LEVEL_TOLERANCE = 1e-3
 SETTLING_WINDOW = 0.1
 HELD_WINDOW = 0.05
 BOOST_FRACTION = 0.9
+HOLD_THRESHOLD = 0.5
 
 STEP_COLUMNS = ("v(clk)", "v(vdd)", "v(vsrc)", "v(vin)", "v(vout)", "v(xdut.g)")
 
@@ -110,6 +111,7 @@ class TrackPhase:
     settling_pct: float = None
     t90_ns: float = None
     boost_v: float = None
+    hold_delay_ns: float = None
 
 
 def boost_t90(waves, rise, fall):
@@ -128,6 +130,32 @@ def boost_t90(waves, rise, fall):
     return (t90 - rise) * 1e9, float(final)
 
 
+def hold_delay(waves, rise, fall, stop):
+    times = np.concatenate(([fall], waves.time[(waves.time > fall) & (waves.time < stop)], [stop]))
+    overdrive = window(waves, "v(xdut.g)", fall, stop) - window(waves, "v(vin)", fall, stop)
+    if overdrive[0] <= HOLD_THRESHOLD:
+        raise ReadError(f"track phase at {rise * 1e9:.3f} ns: v(g) - v(vin) is already {overdrive[0]:.4f} V "
+                        f"at the falling clock edge, not above {HOLD_THRESHOLD} V")
+    below = overdrive < HOLD_THRESHOLD
+    if not below.any():
+        raise ReadError(f"track phase at {rise * 1e9:.3f} ns: v(g) - v(vin) does not fall through "
+                        f"{HOLD_THRESHOLD} V between {fall * 1e9:.3f} ns and {stop * 1e9:.3f} ns")
+    i = int(np.argmax(below))
+    crossing = times[i - 1] + (times[i] - times[i - 1]) * (HOLD_THRESHOLD - overdrive[i - 1]) / (
+        overdrive[i] - overdrive[i - 1])
+    return (crossing - fall) * 1e9
+
+
+def hold_slope(held):
+    pairs = [(high, low) for high in held if high.level == "hi" for low in held if low.level == "lo"]
+    if not pairs:
+        raise ReadError("no pair of held cases at both input levels for the hold slope")
+
+    # signed slope of the pair with the largest magnitude, in ps/V
+    slopes = [(high.hold_delay_ns - low.hold_delay_ns) * 1e3 / FULL_SCALE for high, low in pairs]
+    return max(slopes, key=abs)
+
+
 def analyse_step(waves):
     missing = [name for name in STEP_COLUMNS if name not in waves.names]
     if missing:
@@ -142,6 +170,7 @@ def analyse_step(waves):
         if fall is None:
             continue
         cycle_start = max([t for t in falling if t < rise], default=float(waves.time[0]))
+        stop = next((t for t in rising if t > fall), float(waves.time[-1]))
         source = waves.at("v(vsrc)", fall)
         start = waves.at("v(vout)", rise)
         level = level_name(source)
@@ -156,6 +185,7 @@ def analyse_step(waves):
         elif level and np.ptp(cycle_source) <= LEVEL_TOLERANCE and abs(start - source) <= HELD_WINDOW:
             phase.kind = "held"
             phase.t90_ns, phase.boost_v = boost_t90(waves, rise, fall)
+            phase.hold_delay_ns = hold_delay(waves, rise, fall, stop)
         phases.append(phase)
 
     if not phases:
@@ -193,6 +223,14 @@ def step_report(phases):
         lines += [f"boost_t90_{level}_ns = {p.t90_ns:.5f}" for p in held if p.level == level]
     for level in ("lo", "hi"):
         lines += [f"vboost_{level}_v = {p.boost_v:.5f}" for p in held if p.level == level]
+
+    # hold entry
+    lines += [f"hold_delay_ns = {p.hold_delay_ns:.5f}" for p in held]
+    for level in ("lo", "hi"):
+        lines += [f"hold_delay_{level}_ns = {p.hold_delay_ns:.5f}" for p in held if p.level == level]
+    slope = hold_slope(held)
+    lines.append(f"hold_slope_ps_per_v = {abs(slope):.3f}")
+    lines.append(f"hold_slope_signed_ps_per_v = {slope:.3f}")
     return lines
 
 
@@ -273,7 +311,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="ottswitchsizer read",
                                      description="Print the figures of a step or stress bench run.")
     benches = parser.add_subparsers(dest="bench", required=True)
-    step = benches.add_parser("step", help="settling and boost time from step.dat")
+    step = benches.add_parser("step", help="settling, boost time and hold delay from step.dat")
     step.add_argument("run", help="run folder holding step.dat, or the file itself")
     stress = benches.add_parser("stress", help="gate stress of every MOS device from stress.dat")
     stress.add_argument("run", help="run folder holding stress.dat, or the file itself")

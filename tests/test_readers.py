@@ -17,6 +17,8 @@ NS = 1e-9
 LEVELS = (0.4, 0.4, 1.4, 1.4, 0.4, 0.4)
 TAUS = (0.4, 0.4, 0.4, 0.4, 0.5, 0.4)
 BOOST = {0.4: (1.1, 0.2), 1.4: (0.9, 0.3)}
+HOLD = {0.4: 0.300, 1.4: 0.320}
+GATE_SLEW = 3.0
 
 
 def write_wrdata(path, columns):
@@ -44,8 +46,12 @@ def clock(time, vdd=1.8):
 
 
 # six cycles of an ideal RC with an exponential gate boost, start forcing vout from 10k+3 ns of cycle k
-def step_run(start=None, source_bump=0.0, source_offset=0.0, dead_gate=False):
+# At hold entry v(g) - v(vin) falls at GATE_SLEW V/ns through 0.5 V, delay ns after the falling clk,
+# down to a floor (0 V unless given) that it keeps until the next track phase.
+def step_run(start=None, source_bump=0.0, source_offset=0.0, dead_gate=False, delays=None, floors=None):
     start = start or {}
+    delays = delays or {}
+    floors = floors or {}
     time = np.round(np.arange(0, 61 * NS + 1e-15, 5e-12), 15)
     source = np.full_like(time, LEVELS[0])
     for k in range(1, 6):
@@ -73,7 +79,11 @@ def step_run(start=None, source_bump=0.0, source_offset=0.0, dead_gate=False):
         value = level + (value - level) * math.exp(-4.5 / TAUS[k])
 
         final, tau = BOOST[LEVELS[k]]
-        boost[track] = final * (1 - np.exp(-(time[track] - rise) / (tau * NS)))
+        delay = delays.get(k, HOLD[LEVELS[k]])
+        cycle = (time > rise) & (time <= (10 * (k + 1) + 5.525) * NS)
+        charge = final * (1 - np.exp(-(time[cycle] - rise) / (tau * NS)))
+        discharge = 0.5 + GATE_SLEW * (fall + delay * NS - time[cycle]) / NS
+        boost[cycle] = np.maximum(floors.get(k, 0.0), np.minimum(charge, discharge))
     vout[time > fall] = value
 
     gate = np.zeros_like(time) if dead_gate else source + boost
@@ -161,6 +171,67 @@ def test_input_levels_are_matched_within_1mv(tmp_path, capsys, offset, counted):
     assert (code == 0) == counted
 
 
+# step reader: hold entry
+
+@pytest.mark.parametrize("low, high", [(0.300, 0.320), (0.320, 0.300)])
+def test_hold_delay_and_slope_match_the_gate_fall(tmp_path, capsys, low, high):
+    delays = {k: high if level == 1.4 else low for k, level in enumerate(LEVELS)}
+    code, found, _ = read_step(tmp_path, capsys, step_run(delays=delays))
+    assert code == 0
+    assert found["hold_delay_lo_ns"] == [pytest.approx(low, abs=1e-3)] * 2
+    assert found["hold_delay_hi_ns"] == [pytest.approx(high, abs=1e-3)]
+    assert found["hold_delay_ns"] == [pytest.approx(t, abs=1e-3) for t in (low, high, low)]
+
+    # 20 ps over the 1 V between 0.4 V and 1.4 V
+    slope = (high - low) * 1e3
+    assert found["hold_slope_ps_per_v"] == [pytest.approx(abs(slope), abs=0.1)]
+    assert found["hold_slope_signed_ps_per_v"] == [pytest.approx(slope, abs=0.1)]
+
+
+@pytest.mark.parametrize("floor, counted", [(0.49, True), (0.51, False)])
+def test_hold_threshold_is_0v5_above_the_input(tmp_path, capsys, floor, counted):
+    code, found, captured = read_step(tmp_path, capsys, step_run(floors={3: floor}))
+    if counted:
+        assert code == 0
+        assert found["hold_delay_hi_ns"] == [pytest.approx(HOLD[1.4], abs=1e-3)]
+    else:
+        assert code != 0
+        assert found == {}
+        assert "track phase at 35.525 ns" in captured.err
+        assert "does not fall through 0.5 V between 40.025 ns and 45.525 ns" in captured.err
+
+
+@pytest.mark.parametrize("first, last, slope", [(0.300, 0.345, -25.0), (0.345, 0.300, -25.0),
+                                                (0.290, 0.345, 30.0), (0.345, 0.290, 30.0)])
+def test_worst_hold_pair_is_found_in_either_order(tmp_path, capsys, first, last, slope):
+    code, found, _ = read_step(tmp_path, capsys, step_run(delays={1: first, 5: last}))
+    assert code == 0
+    assert found["hold_delay_lo_ns"] == [pytest.approx(first, abs=1e-3), pytest.approx(last, abs=1e-3)]
+    assert found["hold_slope_ps_per_v"] == [pytest.approx(abs(slope), abs=0.1)]
+    assert found["hold_slope_signed_ps_per_v"] == [pytest.approx(slope, abs=0.1)]
+
+
+# a gate held up to the end of the data, and one that falls only after the next rising clk
+@pytest.mark.parametrize("run, message", [
+    ({"floors": {5: 1.0}}, "track phase at 55.525 ns: v(g) - v(vin) does not fall through 0.5 V "
+                           "between 60.025 ns and 61.000 ns"),
+    ({"delays": {1: 5.6}}, "track phase at 15.525 ns: v(g) - v(vin) does not fall through 0.5 V "
+                           "between 20.025 ns and 25.525 ns"),
+])
+def test_gate_that_never_falls_is_an_error(tmp_path, capsys, run, message):
+    code, found, captured = read_step(tmp_path, capsys, step_run(**run))
+    assert code != 0
+    assert found == {}
+    assert message in captured.err
+
+
+def test_gate_already_down_at_the_clock_edge_is_an_error(tmp_path, capsys):
+    code, found, captured = read_step(tmp_path, capsys, step_run(delays={3: -0.05}))
+    assert code != 0
+    assert found == {}
+    assert "track phase at 35.525 ns: v(g) - v(vin) is already 0.3500 V at the falling clock edge" in captured.err
+
+
 # step reader: failures
 
 def test_gate_that_never_boosts_is_an_error(tmp_path, capsys):
@@ -187,7 +258,7 @@ def test_warm_up_only_is_an_error(tmp_path, capsys):
     assert "no settling case" in captured.err
 
 
-@pytest.mark.parametrize("fault", ["missing file", "missing column", "garbled number", "empty file",
+@pytest.mark.parametrize("fault", ["missing file", "missing column", "garbled number", "garbled gate", "empty file",
                                    "header only", "nan", "short row", "no single scale"])
 def test_broken_step_data_fails(tmp_path, capsys, fault):
     path = tmp_path / "step.dat"
@@ -200,6 +271,11 @@ def test_broken_step_data_fails(tmp_path, capsys, fault):
         write_wrdata(path, columns)
     elif fault == "garbled number":
         lines[500] = lines[500].replace("e-", "x-", 1)
+        path.write_text("\n".join(lines))
+    elif fault == "garbled gate":
+        fields = lines[4041].split()
+        fields[-1] = "1.2.3e-01"
+        lines[4041] = " ".join(fields)
         path.write_text("\n".join(lines))
     elif fault == "empty file":
         path.write_text("")
@@ -244,6 +320,11 @@ def test_step_bench_on_ideal_rc_in_ngspice(tmp_path, capsys):
     assert found["settling_fall_pct"] == [pytest.approx(settling, rel=0.01)]
     assert found["boost_t90_ns"] == [pytest.approx(0.4 * math.log(10), rel=0.01)] * 3
     assert found["vboost_lo_v"] + found["vboost_hi_v"] == [pytest.approx(1.0, rel=0.01)] * 3
+
+    # boost node shorted once clk is under 0.45 V, 12.5 ps after its 50 % point, then 1 ps * ln 2 to 0.5 V
+    hold = 12.5e-3 + 1e-3 * math.log(2)
+    assert found["hold_delay_ns"] == [pytest.approx(hold, abs=1e-3)] * 3
+    assert found["hold_slope_ps_per_v"] == [pytest.approx(0.0, abs=0.5)]
 
 
 def test_step_bench_leaves_models_and_seeds_to_signoff():
