@@ -18,8 +18,8 @@ Xdut vin vout clk en vdd 0 bsw_fast
 * start the held sample at 0 V so that cycle 0 is warm-up
 .ic v(vout)=0
 
-.options reltol=1e-5
-.tran 10p 61n
+.options klu reltol=1e-5
+.tran 10p 66n
 
 .control
 set num_threads=1

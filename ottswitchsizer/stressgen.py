@@ -248,7 +248,7 @@ def stress_deck(schematic, source, output="OUTPUT"):
         "* MOS devices of the cell (d g s b model)",
         *device_lines,
         "",
-        ".options reltol=1e-4",
+        ".options klu reltol=1e-4",
         f".tran {MAX_STEP_PS}p {time_text(STOP_PS)}",
         "",
         ".control",
