@@ -1,7 +1,7 @@
 Design review of bsw_fast
 =========================
 
-This table carries the findings of the plan's review ("Design review of the architecture") and of its second review into the project. Each row names the failing case, how severe it is, what the project did about it, and the test, run or pending row that covers it. Figures come from the run of `signoff run signoff/bsw_fast.toml` on commit 2bfe417, on the extracted layout, and those marked "schematic" from `signoff sim signoff/bsw_fast.toml step stress --schematic --samples 0` on the same commit (see "bsw_fast results"). Rows still open in signoff/pending are named by their key.
+These tables carry into the project the findings of the plan's review ("Design review of the architecture"), of its second review, of the review of the as-built block, and of the review of an attempted hold entry. Each row names the failing case, how severe it is, what the project did about it, and the test, run or pending row that covers it. Figures of the first two reviews' rows come from the run of `signoff run signoff/bsw_fast.toml` on commit 2bfe417, on the extracted layout, and those marked "schematic" from `signoff sim signoff/bsw_fast.toml step stress --schematic --samples 0` on the same commit. DR1, DR8 and the third review's rows use the runs on commit 3176403 (see "bsw_fast results"). Rows still open in signoff/pending are named by their key.
 
 Findings of the first review
 ----------------------------
@@ -18,8 +18,8 @@ Findings of the first review
    * - DR1
      - SFDR had no equation and no constraint, and the fast pre-charge doubles the vin slope of Vb, which can take SFDR under 60 dB.
      - high
-     - Not built in this step. The track-distortion equation and the dynamic bench come with the equations and the benches of later steps.
-     - pending: bsw_fast:spec:sfdr, ottswitchsizer:equations:track_distortion
+     - The dynamic bench judges SFDR at all 13 corners after extraction. The track-distortion equation waits for the equations step. The largest term in the block as built is not the one DR1 named but the moving sampling instant of R3.1.
+     - Dynamic bench: 43.4 dB worst (ss_1v62_125) after extraction, 45.6 dB on the schematic. Pending: bsw_fast:spec:sfdr, ottswitchsizer:equations:track_distortion
    * - DR2
      - Boost time had no equation, so the objective would shrink Mt, Mi and the drivers until the boost takes 1.6 ns.
      - high
@@ -53,8 +53,8 @@ Findings of the first review
    * - DR8
      - The CI budget overran 60 minutes.
      - medium
-     - The budget was measured on one extracted run of each bench and one 1.1 us sine transient ("CI budget of bsw_fast"). Today's sign-off takes 58 processor-minutes, about 30 minutes on 2 cores, but an extracted dynamic run takes 17 minutes, so the dynamic bench must be made cheaper per run before it joins CI.
-     - CI wall time, printed by .ci/run. Pending: ottswitchsizer:bench:dynamic
+     - The budget was measured on one extracted run of each bench ("CI budget of bsw_fast"). Every bench uses KLU, and the dynamic bench runs 2 warm-up cycles with a 500 ps step ceiling and reltol 1e-4, checked against the ideal-switch floor (109.9 dB) and a reltol 1e-5 reference on the extracted layout (0.34 dB apart). The whole sign-off takes about 80 processor-minutes, about 44 minutes on 2 cores with the builds and pytest.
+     - CI wall time, printed by .ci/run
    * - DR9
      - Ms width halved cannot fail settling for any Ms that meets SFDR.
      - medium
@@ -98,3 +98,90 @@ Cases of the second review
      - high
      - Fixed: the latch's output NAND takes en directly, so en low clears it at once, and it sets again only in a clk-low phase.
      - Own row powerdown_clk_high (stress bench ends with en falling in track and clk held high): met at all 13 corners, worst 0.8 mV at ff_1v98_125 after extraction. tests/test_netlist.py runs the same case at tt on the schematic.
+
+Review of the as-built block
+----------------------------
+
+A third review read the block as built after the first step and ran short cases on its schematic (shared review "Review of the as-built bsw_fast"). Its three rows are carried here. The dynamic bench and the two hold-entry rows now measure them in every sign-off run, and "bsw_fast results" gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test, run or pending row
+   * - R3.1
+     - The sampling instant moves with the input by about 25 ps/V at tt, so SFDR at 49 MHz is 53.5 dB at tt and 48.5 dB at ss, 1.62 V, 125 C on the schematic. No bench saw it.
+     - high
+     - Measured, not fixed. benches/dynamic.sp and its reader (ottswitchsizer.fft) judge sfdr, sfdr_stretch and supply_current at all 13 corners after extraction. The step bench prints hold_delay_ns and hold_slope_ps_per_v, judged by own rows at 0.5 ns and 6.5 ps/V. The attempt at an input-referenced hold entry ("Hold entry of bsw_fast") met the slope on the schematic but broke the stress rows and failed after extraction, so it was not adopted.
+     - Dynamic bench and own rows hold_delay and hold_slope at all 13 corners. tests/test_sampling_instant.py compares the step-bench slope with the sine fit at tt. Pending: bsw_fast:spec:sfdr, bsw_fast:spec:hold_delay, bsw_fast:spec:hold_slope, ottswitchsizer:design:hold_entry
+   * - R3.2
+     - Hold entry does not run in the stated order: the C1 kick leaves Mt on, the pull-downs of yg and ygi take g towards vss before hb rises, and b is dragged below vin while Ms conducts.
+     - high
+     - Not fixed in the block. The attempt turned Mt off with a larger kick and a latch on its gate and moved every pull-down to hb. It is recorded with its figures in "Hold entry of bsw_fast".
+     - Own rows hold_delay and hold_slope. Pending: ottswitchsizer:design:hold_entry
+   * - R3.3
+     - At the start of track the fast-charge paths fight the hold clamps, which release only after trk, k and hb switch, and about 0.1 ns of the boost budget is lost.
+     - medium
+     - Not fixed in the block. A variant that drove k and hb from clk and q in one gate and moved the pull-downs of yg and ygi to hb cut the boost time by 0.05 ns to 0.1 ns on the schematic at four corners, but its hold slope reached -49 ps/V at ss, 1.62 V, 125 C and its AND-OR-invert stage raised the overshoot of the delay line to 2.048 V at tt, so it was not taken on its own.
+     - Step bench boost time at all 13 corners. Pending: bsw_fast:spec:boost_time, ottswitchsizer:design:track_start
+
+Review of the attempted hold entry
+----------------------------------
+
+One reviewer who had no part in the attempt got only the specification and the attempt's block guide, and ran about 50 ngspice cases on its schematic. Every case it showed is listed here. Because the attempt was not adopted, none of them is a fault of the block as built. Each stands as a requirement on the next attempt, and "Hold entry of bsw_fast" says what that attempt needs. The runs are the reviewer's decks on the uncommitted attempt, named as the reviewer named them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - run that shows it
+   * - F1
+     - Mt and every device gated by mtg pass 1.98 V at all 13 corners, 2.40 V at tt. mtg carries C1 and lags t by up to 0.9 V after hb pulls b down, and lags b by 0.46 V to 0.64 V at the start of track.
+     - high
+     - Attempt not adopted. The next drive of Mt's gate must follow b and t without a large capacitor on mtg.
+     - step_tt_1p8_27, step_ss_1p98_m40 and the other eleven corners
+   * - F2
+     - While mtg sits above t, the p+ drains of Mtl and Mtp on mtg are forward-biased by 0.81 V to 0.91 V for 1 ns to 2 ns after each hold entry, and C1's charge lifts t above vdd.
+     - high
+     - Attempt not adopted, same cause as F1.
+     - step runs at all corners, en_ss162m40_rise_m03
+   * - F3
+     - At the start of track at the 1.98 V corners, g, b, mr, mtgb and dl3 swing 0.18 V to 0.32 V below vss and k, trk and dl1 overshoot, which puts 57 to 58 devices over 1.98 V. At tt, Mrv reaches 2.08 V.
+     - high
+     - Attempt not adopted. The next attempt must hold b at vss while any kick at the start of track is applied.
+     - step_tt_1p98_m40, step_ss_1p98_125, step_ff_1p98_m40 and the other 1.98 V corners
+   * - F4
+     - The kick lifts g by about 0.24 V while Ms is still on, so Ms sees 2.00 V to 2.05 V at hold entry at the 1.98 V corners (tt and ss).
+     - high
+     - Attempt not adopted. The kick must not pass through Mt into g while Ms is on.
+     - step_ss_1p98_m40, step_ss_1p98_125, step_tt_1p98_m40, step_tt_1p98_125
+   * - F5
+     - vdd minus v(t) reaches 0.306 V to 0.335 V at 7 of 13 corners about 0.1 ns after clk rises, over the own limit of 0.3 V.
+     - medium
+     - Attempt not adopted. The block as built meets the row on the schematic (0.254 V) and misses it after extraction (pending bsw_fast:spec:t_junction).
+     - step runs, range_ss_1p62_125
+   * - F6
+     - At hold entry b rises 130 mV to 255 mV above vin while Ms conducts, and the vin pin kicks up by 21 mV to 40 mV. The shift was the same at 0.4 V and 1.4 V.
+     - medium
+     - Attempt not adopted. The kick that causes it is the one of F4.
+     - step runs at all corners
+   * - F7
+     - At 1.4 V, b, g and t fall 0.43 V to 0.58 V before hb rises, against the attempt's guide. It happened after Ms was off in every run, and the reviewer inferred Mc discharging t into vdd from the node voltages.
+     - low
+     - Attempt not adopted. Its guide overstated the order.
+     - step_tt_1p8_27
+   * - F8
+     - With clk stopped high at ff, 1.98 V, 125 C and an input of 1.4 V, g minus vin droops from 1.67 V to 1.29 V in 1 us. There is no row for a stopped clock.
+     - low
+     - Not fixed. The leakage path (inferred, Mc at zero VGS from t into vdd) is the same in the block as built, which was not run in this case.
+     - stop_ff_1p98_125
+
+The reviewer also ran and found sound: hold delay 54 ps to 98 ps and slope 1.1 ps/V to 3.3 ps/V at all 13 corners, hb rising at least 0.18 ns after Ms was off, the latch state at the end of every phase, boost time 0.541 ns worst, supply current 47 uA to 54 uA, enable at 14 phases of clk and a power-up ramp at ss, 1.62 V, -40 C, inputs of 0.3 V and 1.5 V, and a 1 ns track phase. It did not run mismatch, the wake-up bench, enable and power-up at the other corners, feedthrough, leakage, SFDR at the 1.98 V corners or the dependence of the instant on the input slope, and it did not probe device currents.
