@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from ottswitchsizer import fft
+from tests.waves import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -19,15 +20,6 @@ PS = 1e-12
 STEP = 50 * PS
 RAMP = 50 * PS
 VDD = 1.8
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    lines = [" " + "".join(f"{name:<15}" for name in names)]
-    lines += [" " + " ".join(f"{value:.9e}" for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def figures(text):
@@ -78,7 +70,7 @@ def dynamic_run(warmup=fft.WARMUP_CYCLES, cycles=fft.SAMPLED_CYCLES, frequency=4
 
 
 def read_run(tmp_path, capsys, columns, *extra):
-    write_wrdata(tmp_path / "dynamic.dat", columns)
+    write_wrdata(tmp_path / "dynamic.dat", columns, digits=9)
     code = fft.main([str(tmp_path), *extra])
     captured = capsys.readouterr()
     return code, figures(captured.out), captured
@@ -252,7 +244,7 @@ def test_missing_column_fails(tmp_path, capsys, column):
 @pytest.mark.parametrize("bad, reason", [("1.2.3", "cannot read a number"), ("nan", "not finite"),
                                          ("inf", "not finite")])
 def test_garbled_number_fails(tmp_path, capsys, bad, reason):
-    path = write_wrdata(tmp_path / "dynamic.dat", dynamic_run())
+    path = write_wrdata(tmp_path / "dynamic.dat", dynamic_run(), digits=9)
     lines = path.read_text().splitlines()
     fields = lines[5000].split()
     fields[4] = bad

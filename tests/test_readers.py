@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from ottswitchsizer import readers
+from tests.waves import write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -19,15 +20,6 @@ TAUS = (0.4, 0.4, 0.4, 0.4, 0.5, 0.4)
 BOOST = {0.4: (1.1, 0.2), 1.4: (0.9, 0.3)}
 HOLD = {0.4: 0.300, 1.4: 0.320}
 GATE_SLEW = 3.0
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    lines = [" " + "".join(f"{name:<15}" for name in names)]
-    lines += [" " + " ".join(f"{value:.7e}" for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def figures(text):
