@@ -124,7 +124,7 @@ The table sets the attempt beside the block as built. Both columns come from `si
      - 0.335 V
      - 0.267 V
 
-After extraction the attempt failed outright. At tt_1v62_m40 the switch passed only 12.2 % of the input at 49 MHz, because the latch no longer flipped with the wiring capacitance on mtg. At tt the settling error over 20 mismatch samples reached 0.136 %.
+After extraction the attempt failed outright. At tt_1v62_m40 the switch passed only 12.2 % of the input at 49 MHz. The figures point to a latch that no longer flipped once the wiring capacitance was on mtg, but the nodes of that run were not probed. At tt the settling error over 20 mismatch samples reached 0.136 %.
 
 Why it was not adopted
 ----------------------
@@ -133,12 +133,13 @@ The attempt fixed the sampling instant but broke the binding stress rows at the 
 
 - C1 sits on mtg, so mtg cannot follow t when hb pulls b down, nor b when b rises at the start of track. Mt then sees up to 2.40 V at tt.
 - The kick of mtg couples into g through Mt while Ms is still on, and lifts the VGS of Ms to 2.05 V at the 1.98 V corners.
-- The kick down at the start of track and the release of b come from the same clk edge, so b and the inner nets swing 0.2 V to 0.3 V below vss.
+- The kick down at the start of track and the release of b come from the same clk edge, so b and the inner nets swing 0.18 V to 0.32 V below vss.
 
-Three further variants were run on the schematic at four corners. None met the stress rows and the boost time together:
+Four further variants were run on the schematic at four corners. None met the stress rows and the boost time together:
 
 - Kicking the light side mtgb of the latch, from a gated clock or from trk, with C1 of 5 um to 7 um and Mtc and Mtl of 2 um to 4 um. With a weak inverter on mtgb, mtgb could not follow t when b rose at the start of track, and at 1.4 V the latch fell back to its hold state. With an inverter strong enough to follow, the kick no longer flipped the latch.
 - Stronger latch devices (Mtc and Mtl 4 um) with a slower b (Mb 2 um). The latch failed to flip at ss, 1.62 V, -40 C, and vdd minus t reached 0.43 V.
+- A kick on the gate of Mgb alone (C1 of 5 um), with Mt left on until g had fallen. Cb then discharged through Mt and Mgb, g took about 200 ps to fall, and the slope was -52 ps/V at tt and -155 ps/V at ss, 1.62 V, 125 C.
 - A second hold phase hb2, one delay line later, for a strong Mb and Md, with a weak Mb on hb. Boost time grew to 0.83 ns at ss, 1.62 V, -40 C, and Mt still saw 2.07 V at tt.
 
 What the next attempt needs
