@@ -164,7 +164,7 @@ One reviewer who had no part in the attempt got only the specification and the a
      - Attempt not adopted. The kick must not pass through Mt into g while Ms is on.
      - step_ss_1p98_m40, step_ss_1p98_125, step_tt_1p98_m40, step_tt_1p98_125
    * - F5
-     - vdd minus v(t) reaches 0.306 V to 0.335 V at 7 of 13 corners about 0.1 ns after clk rises, over the own limit of 0.3 V.
+     - vdd minus v(t) reaches 0.306 V to 0.332 V at 7 of 13 corners about 0.1 ns after clk rises, over the own limit of 0.3 V, and 0.335 V with an input of 1.5 V at ss, 1.62 V, 125 C.
      - medium
      - Attempt not adopted. The block as built meets the row on the schematic (0.254 V) and misses it after extraction (pending bsw_fast:spec:t_junction).
      - step runs, range_ss_1p62_125
