@@ -149,3 +149,5 @@ What the next attempt needs
 - A kick that does not pass through Mt into g while Ms is on.
 - b held at vss while any kick at the start of track is applied.
 - The bench set of this page on the schematic, and the stress bench at all 13 corners, before any layout. After extraction, the hold-entry and the dynamic bench at tt_1v62_m40 first, where the attempt failed.
+
+One arrangement follows from these cases and was reasoned through but not run. Mtl and Mtc drive mtg from the light node mtgb, with no capacitor on mtg. The track state is set at the start of track by pulling mtg to b through nfets gated by trk while Mb still holds b at vss, and the hold state is kept in hold by hb. The kick is needed only at hold entry, so the lower plate of C1 on mtgb can float with the island in track behind a cascode (gate on vdd), be pulled to vss from the falling clk until hb rises, and be reset to vss late in hold once b has reached vss.
