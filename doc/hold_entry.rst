@@ -150,4 +150,4 @@ What the next attempt needs
 - b held at vss while any kick at the start of track is applied.
 - The bench set of this page on the schematic, and the stress bench at all 13 corners, before any layout. After extraction, the hold-entry and the dynamic bench at tt_1v62_m40 first, where the attempt failed.
 
-One arrangement follows from these cases and was reasoned through but not run. Mtl and Mtc drive mtg from the light node mtgb, with no capacitor on mtg. The track state is set at the start of track by pulling mtg to b through nfets gated by trk while Mb still holds b at vss, and the hold state is kept in hold by hb. The kick is needed only at hold entry, so the lower plate of C1 on mtgb can float with the island in track behind a cascode (gate on vdd), be pulled to vss from the falling clk until hb rises, and be reset to vss late in hold once b has reached vss.
+One further arrangement follows from these cases. Mtl and Mtc drive mtg from the light node mtgb, with no capacitor on mtg. The track state is set at the start of track by pulling mtg to b through nfets gated by trk while Mb still holds b at vss, and the hold state is kept in hold by hb. The kick is needed only at hold entry, so the lower plate of C1 on mtgb floats with the island in track behind a cascode (gate on vdd), is pulled to vss from the falling clk until hb rises, and is reset to vss late in hold once b has reached vss. One run at four corners (C1 5 um, Mtl 2 um, Mtc 4 um) showed its flaw: the lower plate floats at about the level of t, so the depth of the kick, and with it the drive of Mtl, grows with the input. The slope was -82 ps/V at tt and -151 ps/V at ss, 1.62 V, -40 C, and mtgb also lagged t at the start of track.
