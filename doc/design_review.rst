@@ -102,7 +102,7 @@ Cases of the second review
 Review of the as-built block
 ----------------------------
 
-A third review read the block as built after the first step and ran short cases on its schematic (shared review "Review of the as-built bsw_fast"). Its three rows are carried here. The dynamic bench and the two hold-entry rows now measure them in every sign-off run, and "bsw_fast results" gives the figures.
+A third review read the block as built after the first step and ran short cases on its schematic ("Design review of the architecture", section "Review of the as-built bsw_fast"). Its three rows are carried here. The dynamic bench and the two hold-entry rows now measure them in every sign-off run, and "bsw_fast results" gives the figures.
 
 .. list-table::
    :header-rows: 1
