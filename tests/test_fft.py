@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from ottswitchsizer import fft
-from tests.waves import write_wrdata
+from tests.waves import figures as listed_figures, write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -23,12 +23,8 @@ VDD = 1.8
 
 
 def figures(text):
-    found = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
+    # the reader prints each figure once
+    return {name: values[-1] for name, values in listed_figures(text).items()}
 
 
 def sine(time, frequency):

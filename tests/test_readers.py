@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from ottswitchsizer import readers
-from tests.waves import write_wrdata
+from tests.waves import figures, write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -20,15 +20,6 @@ TAUS = (0.4, 0.4, 0.4, 0.4, 0.5, 0.4)
 BOOST = {0.4: (1.1, 0.2), 1.4: (0.9, 0.3)}
 HOLD = {0.4: 0.300, 1.4: 0.320}
 GATE_SLEW = 3.0
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found.setdefault(name, []).append(float(value))
-    return found
 
 
 def clock(time, vdd=1.8):
