@@ -135,11 +135,12 @@ The attempt fixed the sampling instant but broke the binding stress rows at the 
 - The kick of mtg couples into g through Mt while Ms is still on, and lifts the VGS of Ms to 2.05 V at the 1.98 V corners.
 - The kick down at the start of track and the release of b come from the same clk edge, so b and the inner nets swing 0.18 V to 0.32 V below vss.
 
-Four further variants were run on the schematic at four corners. None met the stress rows and the boost time together:
+Five further variants were run on the schematic at four corners. None met the stress rows and the boost time together:
 
 - Kicking the light side mtgb of the latch, from a gated clock or from trk, with C1 of 5 um to 7 um and Mtc and Mtl of 2 um to 4 um. With a weak inverter on mtgb, mtgb could not follow t when b rose at the start of track, and at 1.4 V the latch fell back to its hold state. With an inverter strong enough to follow, the kick no longer flipped the latch.
 - Stronger latch devices (Mtc and Mtl 4 um) with a slower b (Mb 2 um). The latch failed to flip at ss, 1.62 V, -40 C, and vdd minus t reached 0.43 V.
 - A kick on the gate of Mgb alone (C1 of 5 um), with Mt left on until g had fallen. Cb then discharged through Mt and Mgb, g took about 200 ps to fall, and the slope was -52 ps/V at tt and -155 ps/V at ss, 1.62 V, 125 C.
+- A latch without a capacitor, whose light node ob was pulled from vss through a cascode by a current pulse of about 150 ps at hold entry and clamped near b, with Mtv and Mtn setting the track state at the start of track. The depth of the pull below b grew with the input, because the clamp gave way at 1.4 V, and the slope was -55 ps/V to -73 ps/V. With a three-stage buffer in the island in front of Mt's gate, the latch often did not flip within the pulse, and the hold delay grew to 0.68 ns.
 - A second hold phase hb2, one delay line later, for a strong Mb and Md, with a weak Mb on hb. Boost time grew to 0.83 ns at ss, 1.62 V, -40 C, and Mt still saw 2.07 V at tt.
 
 What the next attempt needs
