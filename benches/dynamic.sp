@@ -19,8 +19,9 @@ Rs vsrc vin 25
 Xdut vin vout clk en vdd 0 bsw_fast
 
 * The 500 ps step only caps the largest step. Accuracy comes from reltol and from the
-* breakpoints that the clock source sets at its corners, at about a quarter of the cost of
-* a 10 ps step with reltol 1e-5 and within 0.05 dB of its SFDR.
+* breakpoints that the clock source sets at its corners. Against a 10 ps step with reltol 1e-5
+* at tt, SFDR moved by 0.04 dB on the schematic and 0.34 dB after extraction, at a quarter and
+* a sixth of the cost.
 .options klu reltol=1e-4
 
 * stop just after the rising clk that closes the last sampled cycle

@@ -5,8 +5,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 from ottswitchsizer import fft, readers
 
 ROOT = Path(__file__).resolve().parent.parent
