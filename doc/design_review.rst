@@ -1,7 +1,7 @@
 Design review of bsw_fast
 =========================
 
-These tables carry into the project the findings of the plan's review ("Design review of the architecture"), of its second review, of the review of the as-built block, and of the review of an attempted hold entry. Each row names the failing case, how severe it is, what the project did about it, and the test, run or pending row that covers it. Figures of the first two reviews' rows come from the run of `signoff run signoff/bsw_fast.toml` on commit 2bfe417, on the extracted layout, and those marked "schematic" from `signoff sim signoff/bsw_fast.toml step stress --schematic --samples 0` on the same commit. DR1, DR8 and the third review's rows use the runs on commit 3176403 (see "bsw_fast results"). Rows still open in signoff/pending are named by their key.
+These tables carry into the project the findings of the plan's review ("Design review of the architecture"), of its second review, of the review of the as-built block, and of the reviews of two attempted hold entries. Each row names the failing case, how severe it is, what the project did about it, and the test, run or pending row that covers it. Figures of the first two reviews' rows come from the run of `signoff run signoff/bsw_fast.toml` on commit 2bfe417, on the extracted layout, and those marked "schematic" from `signoff sim signoff/bsw_fast.toml step stress --schematic --samples 0` on the same commit. DR1, DR8 and the third review's rows use the runs on commit 3176403 (see "bsw_fast results"). Rows still open in signoff/pending are named by their key.
 
 Findings of the first review
 ----------------------------
@@ -116,21 +116,21 @@ A third review read the block as built after the first step and ran short cases 
    * - R3.1
      - The sampling instant moves with the input by about 25 ps/V at tt, so SFDR at 49 MHz is 53.5 dB at tt and 48.5 dB at ss, 1.62 V, 125 C on the schematic. No bench saw it.
      - high
-     - Measured, not fixed. benches/dynamic.sp and its reader (ottswitchsizer.fft) judge sfdr, sfdr_stretch and supply_current at all 13 corners after extraction. The step bench prints hold_delay_ns and hold_slope_ps_per_v, judged by own rows at 0.5 ns and 6.5 ps/V. The attempt at an input-referenced hold entry ("Hold entry of bsw_fast") met the slope on the schematic but broke the stress rows and failed after extraction, so it was not adopted.
+     - Measured, not fixed in the block. benches/dynamic.sp and its reader (ottswitchsizer.fft) judge sfdr, sfdr_stretch and supply_current at all 13 corners after extraction. The step bench prints hold_delay_ns and hold_slope_ps_per_v, judged by own rows at 0.5 ns and 6.5 ps/V. Two attempts at an input-referenced hold entry met the slope on the schematic and were not adopted ("Hold entry of bsw_fast"): the first broke the stress rows and failed after extraction, and the second left SFDR at 49.3 dB on the schematic, through an instant that moves with the input's slope (case K1), and fell to 17.5 dB after extraction.
      - Dynamic bench and own rows hold_delay and hold_slope at all 13 corners. tests/test_sampling_instant.py compares the step-bench slope with the sine fit at tt. Pending: bsw_fast:spec:sfdr, bsw_fast:spec:hold_delay, bsw_fast:spec:hold_slope, ottswitchsizer:design:hold_entry
    * - R3.2
      - Hold entry does not run in the stated order: the C1 kick leaves Mt on, the pull-downs of yg and ygi take g towards vss before hb rises, and b is dragged below vin while Ms conducts.
      - high
-     - Not fixed in the block. The attempt turned Mt off with a larger kick and a latch on its gate and moved every pull-down to hb. It is recorded with its figures in "Hold entry of bsw_fast".
+     - Not fixed in the block. Both attempts turned Mt off with a larger kick and left g, gi and b to the b-referenced devices until hb rises. They are recorded with their figures in "Hold entry of bsw_fast".
      - Own rows hold_delay and hold_slope. Pending: ottswitchsizer:design:hold_entry
    * - R3.3
      - At the start of track the fast-charge paths fight the hold clamps, which release only after trk, k and hb switch, and about 0.1 ns of the boost budget is lost.
      - medium
-     - Not fixed in the block. A variant that drove k and hb from clk and q in one gate and moved the pull-downs of yg and ygi to hb cut the boost time by 0.05 ns to 0.1 ns on the schematic at four corners, but its hold slope reached -49 ps/V at ss, 1.62 V, 125 C and its AND-OR-invert stage raised the overshoot of the delay line to 2.048 V at tt, so it was not taken on its own.
+     - Not fixed in the block. A variant that drove k and hb from clk and q in one gate cut the boost time by 0.05 ns to 0.1 ns on the schematic at four corners, but its hold slope reached -49 ps/V at ss, 1.62 V, 125 C and its AND-OR-invert stage raised the overshoot of the delay line to 2.048 V at tt. The second hold-entry attempt released Mb, Md and mtg from the rising clk in one gate and gave 0.442 ns on the schematic against 0.498 ns, but it was not adopted with its hold entry.
      - Step bench boost time at all 13 corners. Pending: bsw_fast:spec:boost_time, ottswitchsizer:design:track_start
 
-Review of the attempted hold entry
-----------------------------------
+Review of the first attempted hold entry
+----------------------------------------
 
 One reviewer who had no part in the attempt got only the specification and the attempt's block guide, and ran about 50 ngspice cases on its schematic. Every case it showed is listed here. Because the attempt was not adopted, none of them is a fault of the block as built. Each stands as a requirement on the next attempt, and "Hold entry of bsw_fast" says what that attempt needs. The runs are the reviewer's decks on the uncommitted attempt, named as the reviewer named them.
 
@@ -185,3 +185,45 @@ One reviewer who had no part in the attempt got only the specification and the a
      - stop_ff_1p98_125
 
 The reviewer also ran and found sound: hold delay 54 ps to 98 ps and slope 1.1 ps/V to 3.3 ps/V at all 13 corners, hb rising at least 0.18 ns after Ms was off, the latch state at the end of every phase, boost time 0.541 ns worst, supply current 47 uA to 54 uA, enable at 14 phases of clk and a power-up ramp at ss, 1.62 V, -40 C, inputs of 0.3 V and 1.5 V, and a 1 ns track phase. It did not run mismatch, the wake-up bench, enable and power-up at the other corners, feedthrough, leakage, SFDR at the 1.98 V corners or the dependence of the instant on the input slope, and it did not probe device currents.
+
+Review of the second attempted hold entry
+-----------------------------------------
+
+A second reviewer, who had no part in the second attempt, got the specification, the attempt's block guide and its schematic (the netlist of commit c648487), and ran ngspice cases on that schematic only. Every case it showed is listed here. The attempt was not adopted, so these are not faults of the block as built, and each stands as a requirement on the next attempt. The runs are the reviewer's decks, named as the reviewer named them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - run that shows it
+   * - K1
+     - SFDR at 49 MHz is under 60 dB at 9 of 13 corners on the schematic (49.35 dB at ss, 1.62 V, 125 C, 59.34 dB at tt), with HD2 the largest spur, although the DC slope is under 6.5 ps/V. The distortion is dynamic: 76.6 dB to 77.2 dB at 3 MHz. The hold delay follows the input's slope (161 ps at -0.153 V/ns and 212 ps at +0.154 V/ns at ss_1v62_125), because C1 is charged through Mtc as b follows the input, so mtg minus b is -55 mV on a rising input and +53 mV on a falling one just before the kick. Mtc and Mkl of 6 um cut the offset to about 15 mV but fought the kick (hold delay about 1.3 ns) and did not raise SFDR.
+     - high
+     - Attempt not adopted. The next drive of Mt's gate must follow b with a low resistance in track and must not be a node that charges C1 as the input moves ("Hold entry of bsw_fast", What the next attempt needs). The step bench holds the input at DC and cannot see this term (pending ottswitchsizer:probe:slope_dependent_instant).
+     - sine_ss_1v62_125, sine_tt and the other eleven corners, acc_ss_1v62_125, lf_tt, ramp_tt, tc6_ss_1v62_125
+   * - K2
+     - Mt reaches 2.030 V to 2.033 V at tt about 0.26 ns after the rising clk with an input of 1.4 V, and 2.057 V at 1.5 V. The hard pull-down holds k, and with it mtg, until hbd falls 201 ps after clk, when b is already half-way up, and Mtc alone then lifts mtg.
+     - high
+     - Attempt not adopted. The pull-down of k must end before b rises, or mtg must be clamped near b.
+     - entry_tt, oor_tt
+   * - K3
+     - At tt the last delay stage reaches 2.039 V, because hb falling couples into dl3 through Mhbp3 and Mhbn3, and the keepers of k reach 2.009 V to 2.017 V, because the rising clk couples into k through Mkp1.
+     - medium
+     - Attempt not adopted. A stronger last stage and the dl2 device next to k were suggested, not run.
+     - entry_tt, sine_tt
+   * - K4
+     - In the first cycle after power-up with Cs discharged, Ms reaches 2.048 V between gate and drain at tt with an input of 1.4 V.
+     - low
+     - Not run on the block as built. A power-up case, not normal operation.
+     - wake_tt
+   * - K5
+     - A ramp deck with nine instances of the cell at ss, 1.62 V, 125 C stops with "timestep too small" at the falling clk (node dl2), also with three instances, gear integration, rshunt and the clk moved by 3.7 ps.
+     - low
+     - Not fixed. No figure of that deck is used.
+     - ramp_ss_1v62_125
+
+The reviewer also ran and found sound: hold delay 103 ps to 234 ps and slope -0.94 ps/V to -5.85 ps/V at all 13 corners, boost time 158 ps to 452 ps, stress at the 1.62 V corners (1.876 V worst, 1.907 V in the enable runs), a kick of at least 1.40 V above b, Mi off before Mb turns on (gi minus b at most 0.033 V when hb rises), Vb equal at 0.4 V and 1.4 V, settling of 0.0013 % at tt and 0.016 % at ss_1v62_m40, enable and stopped-clock sequences at tt and ss_1v62_m40, inputs of 0.3 V and 1.5 V, and C1 20 % small (-6.54 ps/V at ff_1v98_125). It did not run extraction, mismatch, feedthrough, leakage, the enable and stopped-clock sequences at the other corners, or stress at the 1.98 V corners.
