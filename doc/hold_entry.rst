@@ -336,6 +336,6 @@ What the next attempt needs
 
 Both attempts put a kick capacitor on a node that must follow b in track and whose lower plate is driven from vss. Such a node lags b by the tracking device's resistance times C1 times the input's slope, and a tracking device strong enough to remove the lag also fights the kick. The next attempt needs:
 
-- a drive of Mt's gate with a low resistance to b in track, switched at hold entry by a signal that carries no charge of the input's motion, for example an inverter supplied from t and b whose small input node alone is kicked;
+- a drive of Mt's gate with a low resistance to b in track, switched at hold entry by a signal that carries no charge of the input's motion, for example an inverter supplied from t and b whose small input node alone is kicked. That input node must then follow t at the start of track, when b rises by up to 1.4 V in about 0.2 ns, which a node held by a weak device cannot do, as the variant of the first attempt that kicked mtgb showed. It needs a capacitor to t of its own, or a set that acts while b is still at vss (reasoned, not run);
 - a kick that does not pass through Mt into g while Ms is on, and b held at vss while any kick at the start of track is applied;
 - the dynamic bench on the schematic at ss_1v62_125 and a ramp input at tt from the first step, because a DC input does not show a dependence on the input's slope (ottswitchsizer:probe:slope_dependent_instant), and the bench set of the first attempt after extraction at ss_1v62_m40 and tt_1v62_m40.
