@@ -213,7 +213,7 @@ A second reviewer, who had no part in the second attempt, got the specification,
    * - K3
      - At tt the last delay stage reaches 2.039 V, because hb falling couples into dl3 through Mhbp3 and Mhbn3, and the keepers of k reach 2.009 V to 2.017 V, because the rising clk couples into k through Mkp1.
      - medium
-     - Attempt not adopted. A stronger last stage and the dl2 device next to k were suggested, not run.
+     - Attempt not adopted. The reviewer suggested a stronger last stage and the dl2 device next to k. The dl2 device next to k was an earlier step of the attempt and slowed the kick ("Hold entry of bsw_fast"), and a stronger last stage was not run.
      - entry_tt, sine_tt
    * - K4
      - In the first cycle after power-up with Cs discharged, Ms reaches 2.048 V between gate and drain at tt with an input of 1.4 V.
