@@ -165,7 +165,7 @@ The second attempt kept the kick capacitor on mtg and drove its lower plate k st
 - The fast-charge inverters and their keepers were replaced by nfet followers on trk (M7, M11), as in the first attempt.
 - hb became an AND-OR-invert gate of clk, q and dl3, so it falls one gate after the rising clk (design review R3.3). The delay-line capacitors grew from 1 um to 3 um wide.
 
-Each step was taken from the DC hold-entry bench on the schematic at four or five corners (tt, ss_1v62_125, ss_1v62_m40, ff_1v98_125 and tt_1v62_m40), and the stress bench at up to seven:
+Each step was taken from uncommitted variants, run on the schematic with a DC hold-entry harness kept outside the project (the input held at 0.4 V and 1.4 V, as in the step bench) at four or five corners (tt, ss_1v62_125, ss_1v62_m40, ff_1v98_125 and tt_1v62_m40), and with the stress bench through `signoff sim` at up to seven:
 
 .. list-table::
    :header-rows: 1
@@ -328,7 +328,7 @@ HD2 was the largest spur in every run, so HD2 equals minus the SFDR. On the sche
 Why the second attempt was not adopted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- SFDR on the schematic stayed at 49.3 dB to 69.9 dB although the DC slope was small. The distortion is made at hold entry: samples of the same run of the dynamic bench taken 0.05 ns before the falling clk gave 68.8 dB at ss_1v62_125, and samples taken 0.2 ns after it 47.6 dB. With a 1 MHz input in the same bench, HD2 was -76.5 dBc at that corner, so the term grows with frequency. The reviewer of the attempt (case K1 in "Design review of bsw_fast") traced it to the input's slope: in track, C1 must be charged through Mtc as b follows the input, so mtg lags b by about 55 mV on a rising input and leads it on a falling one at ss_1v62_125, the kick starts from a different level, and the instant moves by about 165 ps per V/ns. That error goes with the square of the slope and gives HD2. A stronger Mtc cuts the lag but fights the kick (6 um gave a hold delay of 1.3 ns and no better SFDR).
+- SFDR on the schematic stayed at 49.3 dB to 69.9 dB although the DC slope was small. The distortion is made at hold entry: resampling the waveform of the schematic run above at ss_1v62_125, 0.05 ns before the falling clk gave 68.8 dB and 0.2 ns after it 47.6 dB. A separate ngspice run of the dynamic bench with a 1 MHz source at that corner gave HD2 of -76.5 dBc, so the term grows with frequency. Neither the resampling nor that run is committed. The reviewer of the attempt (case K1 in "Design review of bsw_fast") traced it to the input's slope: in track, C1 must be charged through Mtc as b follows the input, so mtg lags b by about 55 mV on a rising input and leads it on a falling one at ss_1v62_125, the kick starts from a different level, and the instant moves by about 165 ps per V/ns. That error goes with the square of the slope and gives HD2. A stronger Mtc cuts the lag but fights the kick (6 um gave a hold delay of 1.3 ns and no better SFDR).
 - After extraction the attempt was worse than the block as built. SFDR fell to 17.5 dB at ss_1v62_m40, where g takes 0.66 ns to fall. In that run the distortion grows from 0.5 ns to 3 ns after the falling clk, after the instant, and its cause was not isolated. Settling, met by the block as built, missed at 7 corners (9 of 26 values, 0.1424 % at ss_1v62_125). At that corner vin still sat 0.5 mV below the source at the end of the track phase, so a current still flowed from the input, most likely the one that returns k to vss through C1, Mtc and Mi (inferred from the node voltages, not probed), and the falling clk moved vout by a further 0.65 mV ahead of its 50 % point.
 
 What the next attempt needs
