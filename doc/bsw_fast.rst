@@ -129,4 +129,4 @@ Names in brackets are those of Fig. 4 of the reference.
 Results
 -------
 
-The figures of the step, stress and dynamic benches over the 13 corners are in "bsw_fast results", with the run that made them. Every row that is not met is listed in signoff/pending. The hold entry described above moves the sampling instant with the input (about -25 ps/V at tt on the schematic, in tests/test_sampling_instant.py), which limits SFDR. "Hold entry of bsw_fast" records two attempts to fix it.
+The figures of the step, stress and dynamic benches over the 13 corners are in "bsw_fast results", with the run that made them. Every row that is not met is listed in signoff/pending. The hold entry described above moves the sampling instant with the input (about -25 ps/V at tt on the schematic, in tests/test_sampling_instant.py), which limits SFDR. "Hold entry of bsw_fast" records three attempts to fix it.

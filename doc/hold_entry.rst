@@ -3,7 +3,7 @@ Hold entry of bsw_fast
 
 The sampling instant of bsw_fast is the moment at which Ms turns off after the falling clk. In the block as built, g is discharged partly through paths to vss and partly through Mgb, and Mt is still on when g starts to fall, so the instant moves with the input. The step bench measures it as hold_delay_ns and hold_slope_ps_per_v, and the dynamic bench measures the result as SFDR at 49 MHz. Both are rows of signoff/bsw_fast.toml, and "bsw_fast results" gives their figures after extraction.
 
-This page records two attempts to give bsw_fast an input-referenced hold entry. Neither was adopted, so the block as built is unchanged. You can use them as the starting point of the next attempt.
+This page records three attempts to give bsw_fast an input-referenced hold entry. None was adopted, so the block as built is unchanged. You can use them as the starting point of the next attempt.
 
 Figures of the block as built
 -----------------------------
@@ -156,7 +156,7 @@ One further arrangement follows from these cases. Mtl and Mtc drive mtg from the
 Second attempt: a kick from the clock edges
 -------------------------------------------
 
-The second attempt kept the kick capacitor on mtg and drove its lower plate k straight from the clock edges, so that every step that decides the sampling instant is referenced to b. Its template, design record and block guide are commit 569d3f4 on the branch hold-entry of this repository. It changed the block as follows:
+The second attempt kept the kick capacitor on mtg and drove its lower plate k straight from the clock edges, so that every step that decides the sampling instant is referenced to b. Its template, design record and block guide were commit 569d3f4 on a local branch, hold-entry, which is not in this repository, so this section is its record. It changed the block as follows:
 
 - k is pulled up by Mkp1 (gate clk) or Mkp2 (gate q), in series with Mkp3 (gate dl2), so k rises one device after the falling clk and is let go one delay stage before hb rises. After that it rests on the keepers Mkw (gate trk) and Mkq (gate q), and mtg can follow t down when b falls.
 - k is pulled down hard from the rising clk by Mkn1 (clk) and Mkn2 (q), in series with Mkn3 on hbd, hb through two inverters. Mkl, a weak nfet on trk, then returns k to vss over the track phase.
@@ -331,11 +331,209 @@ Why the second attempt was not adopted
 - SFDR on the schematic stayed at 49.3 dB to 69.9 dB although the DC slope was small. The distortion is made at hold entry: resampling the waveform of the schematic run above at ss_1v62_125, 0.05 ns before the falling clk gave 68.8 dB and 0.2 ns after it 47.6 dB. A separate ngspice run of the dynamic bench with a 1 MHz source at that corner gave HD2 of -76.5 dBc, so the term grows with frequency. Neither the resampling nor that run is committed. The reviewer of the attempt (case K1 in "Design review of bsw_fast") traced it to the input's slope: in track, C1 must be charged through Mtc as b follows the input, so mtg lags b by about 55 mV on a rising input and leads it on a falling one at ss_1v62_125, the kick starts from a different level, and the instant moves by about 165 ps per V/ns. That error goes with the square of the slope and gives HD2. A stronger Mtc cuts the lag but fights the kick (6 um gave a hold delay of 1.3 ns and no better SFDR).
 - After extraction the attempt was worse than the block as built. SFDR fell to 17.5 dB at ss_1v62_m40, where g takes 0.66 ns to fall. In that run the distortion grows from 0.5 ns to 3 ns after the falling clk, after the instant, and its cause was not isolated. Settling, met by the block as built, missed at 7 corners (9 of 26 values, 0.1424 % at ss_1v62_125). At that corner vin still sat 0.5 mV below the source at the end of the track phase, so a current still flowed from the input, most likely the one that returns k to vss through C1, Mtc and Mi (inferred from the node voltages, not probed), and the falling clk moved vout by a further 0.65 mV ahead of its 50 % point.
 
+Third attempt: a floating latch set by one kick capacitor
+---------------------------------------------------------
+
+The third attempt followed the first point of the list that closed the second attempt. Mt's gate mtg is driven by an inverter supplied from t and b, whose input v is one side of a latch, also supplied from t and b. Only the other side of the latch, u, is kicked. u sits at b in track and at t in hold, so when b rises at the start of track or falls at hold, the lag of u behind b pushes u further into the state that it holds. In track the kick capacitor draws its charge from b, and so from the input through Mi, and not from Cb.
+
+The attempt changed these devices of the block as built, and kept every other device and size:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - connection
+     - size (W/L in um, fingers)
+     - reason
+   * - Mua, Mub
+     - u = not v, between t and b
+     - 1/0.15 pfet, 0.7/0.15 nfet
+     - hold u at t in hold and at b in track, weakly enough that the kick wins
+   * - Mva, Mvb
+     - v = not u, between t and b
+     - 1/0.15 pfet, 3/0.15 nfet (2)
+     - pull v down fast once the kick lifts u past about 0.6 V
+   * - Mbp, Mbn
+     - mtg = not v, between t and b
+     - 4/0.15 pfet (2), 2/0.15 nfet (2)
+     - drive Mt, Mgb, Mgib and M9 from rail to rail
+   * - C2u
+     - u to ku
+     - MIM, 4.5 um square
+     - the kick
+   * - Mkup3, Mkup1
+     - vdd to kup (gate dl2), kup to ku (gate clk)
+     - 24/0.15 (2), 16/0.15 (2) pfet
+     - lift ku one device after the falling clk from a node held at vdd, and let go before hb rises
+   * - Mkun1, Mkun2
+     - ku to vss (gates clk and qk)
+     - 10/0.15 nfet each
+     - pull ku down one device after the rising clk
+   * - Mkup2, Mkwp
+     - vdd to ku (gates qk and clk)
+     - 4/0.15 and 1/0.3 pfet
+     - hold ku at vdd while the block is disabled, and bring it back to vdd slowly in hold
+   * - Mqkp, Mqkn
+     - qk = not qb
+     - 2/0.15 pfet, 1/0.15 nfet
+     - a copy of q that keeps the large ku gates off the clock gate
+   * - Mrc, Mrq, Mrh
+     - v to vss through a cascode on vdd (gates qb and hb)
+     - 0.42/0.15 nfet each
+     - set the latch to its hold state while the block is disabled and b is at vss
+   * - Mgb, Mgib
+     - gates on mtg
+     - 6/0.15 (2); 0.42/0.5
+     - Mgib so weak that Mi stays on while g is discharged into b
+   * - M7, M11, M12
+     - yg and ygi = not hb
+     - as the block's fast-charge drivers
+     - g and gi are not pulled towards vss before hb rises
+   * - Mhbp1 to Mhbn3
+     - hb = not((clk and q) or dl3)
+     - 4/0.15 pfet, 4/0.15 and 2/0.15 nfet
+     - hb falls one gate after the rising clk (design review R3.3)
+
+Mtc, Mtv, Mtn, Mtp, C1, Mkp, Mkn, the trk inverter and the keepers of yg and ygi were removed.
+
+About 100 variants were run on the schematic with `signoff sim` on a copy of signoff/bsw_fast.toml whose schematic pointed to each variant (step, dynamic and stress, `--schematic --samples 0`), mostly at tt, ss_1v62_125 and ss_1v62_m40. The variants and the configuration were kept outside the project. Three findings decided the design:
+
+- **The input's slope moves the instant.** In an early variant at ss_1v62_125 the held error was the same for rising and falling inputs at the same level, and its second harmonic was in phase with the square of the slope. A 99 MHz input (bin 99, so consecutive samples are nearly equal) gave a component 4.2 times larger than at 49 MHz, and a 1 MHz input one 24 times smaller, so the error goes with the square of the slope and not with the previous sample. Any node that decides the instant and has capacitance to a rail lags b by R C times the slope, here u by 12 mV to 35 mV at 0.15 V/ns. That lag costs little when the kick carries u through the threshold of a light, fast inverter. It costs 15 ps to 45 ps when u stalls part way and the next stage switches slowly on it. Sizing for a full, fast flip took SFDR at tt from 57.1 dB to 78 dB to 81 dB, and at ss_1v62_125 from 48.8 dB to 62 dB to 63 dB.
+- **A node held at t must not carry a capacitor to a rail.** A variant that also kicked v gave an equal sampling instant for rising and falling inputs, but in track C2v drew its charge from Cb as the input moved, so g minus vin fell by 41.5 mV per V of input and the fitted slope became -7.6 ps/V at ss_1v62_125.
+- **The kick and the swings of b pull the latch devices in opposite directions.** When hb rises, b falls by up to 1.4 V in about 0.1 ns, and u follows only through Mua. With a 0.6 um Mua, u rose 0.92 V above t, and the latch devices reached 2.36 V at tt. A stronger Mua holds u, but the kick must beat the same device within its 20 ps to 40 ps edge, and variants with Mua of 1.5 um to 2 um lost the flip at the start of track at 1.62 V. Roughly, the lag times the lost part of the kick cannot fall below the swing of b times the kick's edge over twice the swing's duration, about 0.14 V at tt. Releasing ku during the fall of b (Mkup3 on dl2) brought the stress at tt to 2.016 V.
+
+The table gives the variant that balanced these best, on the schematic at all 13 corners, from `signoff sim` with step, dynamic and stress on that variant (not committed). Slopes are signed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SFDR
+     - fit slope
+     - hold delay
+     - step slope
+     - boost time
+     - stress VGS / VGD
+     - vdd minus t
+   * - tt
+     - 77.89 dB
+     - -0.51 ps/V
+     - 0.199 ns
+     - +1.48 ps/V
+     - 0.438 ns
+     - 2.016 / 2.052 V
+     - 0.357 V
+   * - tt_1v62_m40
+     - 72.31 dB
+     - +0.61 ps/V
+     - 0.269 ns
+     - +7.44 ps/V
+     - 0.578 ns
+     - 1.844 / 1.841 V
+     -
+   * - tt_1v62_125
+     - 66.19 dB
+     - -0.53 ps/V
+     - 0.236 ns
+     - +2.10 ps/V
+     - 0.555 ns
+     - 1.814 / 1.859 V
+     -
+   * - tt_1v98_m40
+     - 79.87 dB
+     - -0.82 ps/V
+     - 0.168 ns
+     - -0.13 ps/V
+     - 0.351 ns
+     - 2.211 / 2.253 V
+     -
+   * - tt_1v98_125
+     - 67.25 dB
+     - -4.95 ps/V
+     - 0.179 ns
+     - -4.82 ps/V
+     - 0.380 ns
+     - 2.211 / 2.283 V
+     -
+   * - ss_1v62_m40
+     - 67.86 dB
+     - +1.31 ps/V
+     - 0.308 ns
+     - +8.64 ps/V
+     - 0.668 ns
+     - 1.854 / 1.851 V
+     - 0.394 V
+   * - ss_1v62_125
+     - 62.35 dB
+     - +0.03 ps/V
+     - 0.262 ns
+     - +2.27 ps/V
+     - 0.631 ns
+     - 1.837 / 1.870 V
+     - 0.340 V
+   * - ss_1v98_m40
+     - 84.82 dB
+     - -0.41 ps/V
+     - 0.185 ns
+     - +0.47 ps/V
+     - 0.393 ns
+     - 2.222 / 2.251 V
+     -
+   * - ss_1v98_125
+     - 68.88 dB
+     - -3.90 ps/V
+     - 0.195 ns
+     - -3.87 ps/V
+     - 0.426 ns
+     - 2.222 / 2.308 V
+     -
+   * - ff_1v62_m40
+     - 77.96 dB
+     - +0.34 ps/V
+     - 0.241 ns
+     - +6.63 ps/V
+     - 0.511 ns
+     - 1.831 / 1.832 V
+     -
+   * - ff_1v62_125
+     - 69.67 dB
+     - -0.78 ps/V
+     - 0.220 ns
+     - +2.06 ps/V
+     - 0.500 ns
+     - 1.806 / 1.864 V
+     -
+   * - ff_1v98_m40
+     - 73.05 dB
+     - -1.99 ps/V
+     - 0.158 ns
+     - -1.05 ps/V
+     - 0.321 ns
+     - 2.193 / 2.258 V
+     - 0.584 V
+   * - ff_1v98_125
+     - 64.27 dB
+     - -6.65 ps/V
+     - 0.171 ns
+     - -6.54 ps/V
+     - 0.348 ns
+     - 2.191 / 2.275 V
+     -
+
+HD2 was the largest spur, except at five of the six 1.98 V corners, where HD3 was (by 0.5 dB to 5.1 dB). vdd minus t was over 0.3 V at every corner (0.33 V to 0.58 V); it is given where it was read. The variant drew 53 uA to 83 uA and settled to 0.024 %.
+
+Why the third attempt was not adopted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- After extraction it did not work. `signoff run signoff/bsw_fast.toml` on a scratch copy of the project with this variant's netlist passed DRC and LVS, but the step bench found no valid settling case at any corner. In the extracted tt run the kick at the start of track took u only to 0.61 V with b at vss, and the latch stayed in its hold state. The wiring added 10.8 fF to u, 3.9 fF of it to v, whose rise pushes u back up. Two variants with a larger C2u (5.5 um and 6 um) did track after extraction (`signoff sim ... step dynamic` at tt, ss_1v62_125 and ss_1v62_m40), but gave SFDR of 49.2 dB and 55.0 dB at tt and 41.8 dB and 46.3 dB at ss_1v62_125, hold delays of 0.54 ns to 1.74 ns and boost times of 0.94 ns to 3.7 ns, and one of them lost the flip at ss_1v62_m40. These are worse than the block as built after extraction.
+- On the schematic it missed t_junction at all 13 corners (0.33 V to 0.58 V against 0.267 V worst for the block as built), the rail-tied stress rows at tt (2.016 V and 2.052 V), where the block as built meets them, the hold slope at four corners (8.64 ps/V worst) and the boost time at ss_1v62_m40 (0.668 ns). At tt, t was 0.36 V below vdd when b reached vss in hold, most likely because Cb loses charge through Mc between the instant and the rise of hb (reasoned from the node voltages, not isolated). A variant with Mc's gate on gi made it worse (0.50 V).
+
 What the next attempt needs
 ---------------------------
 
-Both attempts put a kick capacitor on a node that must follow b in track and whose lower plate is driven from vss. Such a node lags b by the tracking device's resistance times C1 times the input's slope, and a tracking device strong enough to remove the lag also fights the kick. The next attempt needs:
+All three attempts met the hold slope on the schematic, and the third met 60 dB of SFDR there at every corner. Each failed after extraction, where the wiring of the layout generator adds capacitance to the nodes that decide the instant and slows the drivers of g and mtg. The block as built loses as much from extraction (boost time 0.498 ns on the schematic and 1.06 ns after it). The next attempt needs:
 
-- a drive of Mt's gate with a low resistance to b in track, switched at hold entry by a signal that carries no charge of the input's motion, for example an inverter supplied from t and b whose small input node alone is kicked. That input node must then follow t at the start of track, when b rises by up to 1.4 V in about 0.2 ns, which a node held by a weak device cannot do, as the variant of the first attempt that kicked mtgb showed. It needs a capacitor to t of its own, or a set that acts while b is still at vss (reasoned, not run);
-- a kick that does not pass through Mt into g while Ms is on, and b held at vss while any kick at the start of track is applied;
-- the dynamic bench on the schematic at ss_1v62_125 and a ramp input at tt from the first step, because a DC input does not show a dependence on the input's slope (ottswitchsizer:probe:slope_dependent_instant), and the bench set of the first attempt after extraction at ss_1v62_m40 and tt_1v62_m40.
+- the extracted netlist in the loop from the first variant. Size a kick against the wiring capacitance of its node, keep the wires of u and v apart, and read the kick's depth at the start of track after extraction at ss_1v62_m40 and tt_1v62_m40;
+- a flip at the start of track that does not rest on the kick alone. A pull of u to vss through a cascode while hb still holds b at vss was tried (2 um to 3 um) and raised the stress to 2.4 V to 2.5 V at tt and the fitted slope to -4 ps/V to -13 ps/V, so it must be timed and sized with the kick, not added to it;
+- a kick whose node sits at b in track and at t in hold, as in the third attempt, and no node held at t with capacitance to a rail;
+- the dynamic bench at ss_1v62_125 and ss_1v62_m40, the stress bench at tt and the step bench at all 13 corners for every schematic variant, because each of them caught a different failure.

@@ -283,7 +283,7 @@ HD2 is the largest spur at every corner. For a sampling instant that moves by k 
 What the tables show
 --------------------
 
-Settling, supply current and the power-down case are met at every corner. SFDR is under 60 dB at every corner, because the sampling instant moves with the input: the step bench puts the hold delay at 0.68 ns to 1.32 ns, and both benches find that the switch samples earlier at higher inputs. After extraction the step-bench slope is about twice the fitted one at every corner (for example -54.1 ps/V against -28.5 ps/V at tt), where the schematic gives -25.2 ps/V and -24.1 ps/V at tt. The step bench reads g at one point of the extracted gate net, so for the effect on the samples the fitted slope is the better guide. "Hold entry of bsw_fast" records two attempts to fix the sampling instant and why neither was adopted.
+Settling, supply current and the power-down case are met at every corner. SFDR is under 60 dB at every corner, because the sampling instant moves with the input: the step bench puts the hold delay at 0.68 ns to 1.32 ns, and both benches find that the switch samples earlier at higher inputs. After extraction the step-bench slope is about twice the fitted one at every corner (for example -54.1 ps/V against -28.5 ps/V at tt), where the schematic gives -25.2 ps/V and -24.1 ps/V at tt. The step bench reads g at one point of the extracted gate net, so for the effect on the samples the fitted slope is the better guide. "Hold entry of bsw_fast" records three attempts to fix the sampling instant and why none was adopted.
 
 The boost time is met on the schematic (0.498 ns worst) but not after extraction: the wiring capacitance of g, b and the phase nets slows the start of track by up to 0.56 ns at the slow corners. The worst rail-tied stress comes from the logic, the track NAND (gate to source) and the last delay stage, which drives the hold NOR (gate to drain), and it already passes 1.98 V at tt. The boosted devices stay below 1.98 V except at the 1.98 V corners, where they reach 2.025 V. t dips by up to 0.53 V below vdd when Mt connects at the start of track.
 

@@ -35,7 +35,7 @@ Only a last line of `SIGNOFF PASS` from signoff means that a block is signed off
 
 ## Status
 
-bsw_fast has its first hand sizing, a transistor-level schematic, step, stress and dynamic testbenches over all 13 corners, and a layout that is clean in DRC and LVS. On the extracted layout it meets settling and supply current at every corner. It misses SFDR (43.4 dB to 57.3 dB against 60 dB), because its sampling instant moves with the input, and it misses the boost time, the 1.98 V stress rows and the project's own rows for the junction, the hold delay and its slope. Two input-referenced hold entries were attempted and not adopted. signoff/pending lists every open row with the figure reached. You find the details in doc/: the block guide ("bsw_fast, the fast-charge bootstrapped switch"), the first sizing, the results with the run that made them, the hold-entry study, the design review, the rail-overshoot record and the measured CI budget. bsw_conv is not built yet.
+bsw_fast has its first hand sizing, a transistor-level schematic, step, stress and dynamic testbenches over all 13 corners, and a layout that is clean in DRC and LVS. On the extracted layout it meets settling and supply current at every corner. It misses SFDR (43.4 dB to 57.3 dB against 60 dB), because its sampling instant moves with the input, and it misses the boost time, the 1.98 V stress rows and the project's own rows for the junction, the hold delay and its slope. Three input-referenced hold entries were attempted and not adopted. signoff/pending lists every open row with the figure reached. You find the details in doc/: the block guide ("bsw_fast, the fast-charge bootstrapped switch"), the first sizing, the results with the run that made them, the hold-entry study, the design review, the rail-overshoot record and the measured CI budget. bsw_conv is not built yet.
 
 ## Ports
 
