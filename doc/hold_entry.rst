@@ -525,13 +525,39 @@ HD2 was the largest spur, except at five of the six 1.98 V corners, where HD3 wa
 Why the third attempt was not adopted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- After extraction it did not work. `signoff run signoff/bsw_fast.toml` on a scratch copy of the project with this variant's netlist passed DRC and LVS, but the step bench found no valid settling case at any corner. In the extracted tt run the kick at the start of track took u only to 0.61 V with b at vss, and the latch stayed in its hold state. The wiring added 10.8 fF to u, 3.9 fF of it to v, whose rise pushes u back up. Two variants with a larger C2u (5.5 um and 6 um) did track after extraction (`signoff sim ... step dynamic` at tt, ss_1v62_125 and ss_1v62_m40), but gave SFDR of 49.2 dB and 55.0 dB at tt and 41.8 dB and 46.3 dB at ss_1v62_125, hold delays of 0.54 ns to 1.74 ns and boost times of 0.94 ns to 3.7 ns, and one of them lost the flip at ss_1v62_m40. These are worse than the block as built after extraction.
+- After extraction it did not work. `signoff run signoff/bsw_fast.toml` on a scratch copy of the project with this variant's netlist passed DRC and LVS, but the step bench found no valid settling case at any corner. In the extracted tt run the kick at the start of track took u only to 0.61 V with b at vss, and the latch stayed in its hold state. The wiring added 10.8 fF to u, 3.9 fF of it to v, whose rise pushes u back up. Two variants with a larger C2u (5.5 um and 6 um) did track after extraction (`signoff sim ... step dynamic` at tt, ss_1v62_125 and ss_1v62_m40), but gave SFDR of 49.2 dB and 55.0 dB at tt and 41.8 dB and 46.3 dB at ss_1v62_125, hold delays of 0.54 ns to 1.74 ns and boost times of 0.94 ns to 3.7 ns, and one of them lost the flip at ss_1v62_m40. These are worse than the block as built after extraction. Three more variants with C2u of 6 um and Mbp of 10 um to 16 um gave 53.3 dB to 55.8 dB at tt and 45.2 dB to 48.5 dB at ss_1v62_125 after extraction, step slopes of 26 ps/V to 69 ps/V, and lost the flip at ss_1v62_m40.
 - On the schematic it missed t_junction at all 13 corners (0.33 V to 0.58 V against 0.267 V worst for the block as built), the rail-tied stress rows at tt (2.016 V and 2.052 V), where the block as built meets them, the hold slope at four corners (8.64 ps/V worst) and the boost time at ss_1v62_m40 (0.668 ns). At tt, t was 0.36 V below vdd when b reached vss in hold, most likely because Cb loses charge through Mc between the instant and the rise of hb (reasoned from the node voltages, not isolated). A variant with Mc's gate on gi made it worse (0.50 V).
 
 What the next attempt needs
 ---------------------------
 
-All three attempts met the hold slope on the schematic, and the third met 60 dB of SFDR there at every corner. Each failed after extraction, where the wiring of the layout generator adds capacitance to the nodes that decide the instant and slows the drivers of g and mtg. The block as built loses as much from extraction (boost time 0.498 ns on the schematic and 1.06 ns after it). The next attempt needs:
+The first two attempts met the hold slope on the schematic and the third came within 8.64 ps/V of it, and the third met 60 dB of SFDR there at every corner. Each failed after extraction, where the wiring of the layout generator adds capacitance to the nodes that decide the instant and slows the drivers of g and mtg. The block as built loses as much from extraction (boost time 0.498 ns on the schematic and 1.06 ns after it).
+
+The wiring capacitance, not the wiring resistance, causes most of that loss. Three ngspice runs of the extracted step deck of the block as built at tt (the layout of the cell as built, which is unchanged since commit 2d37f53, deck from `signoff sim signoff/bsw_fast.toml step --corner tt`, edited copies not committed) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - extracted netlist
+     - hold delay
+     - boost time
+     - settling
+   * - as extracted
+     - 0.877 ns to 0.931 ns
+     - 0.530 ns to 0.725 ns
+     - 0.0027 %
+   * - the 1615 wiring resistors shorted (1 mohm)
+     - 0.754 ns to 0.793 ns
+     - 0.420 ns to 0.579 ns
+     - 0.0007 %
+   * - the 798 wiring capacitors removed
+     - 0.452 ns to 0.486 ns
+     - 0.350 ns to 0.437 ns
+     - 0.0008 %
+
+On the schematic the same bench gives 0.378 ns to 0.405 ns and 0.266 ns to 0.332 ns. The largest wiring capacitances of the nets that take part in hold entry are those of b (96.8 fF, of which 32.3 fF to t and 45.0 fF to the rails), t (50.1 fF), g (27.3 fF) and mtg (17.8 fF), which is about as much as the gate of Mt.
+
+The next attempt needs:
 
 - the extracted netlist in the loop from the first variant. Size a kick against the wiring capacitance of its node, keep the wires of u and v apart, and read the kick's depth at the start of track after extraction at ss_1v62_m40 and tt_1v62_m40;
 - a flip at the start of track that does not rest on the kick alone. A pull of u to vss through a cascode while hb still holds b at vss was tried (2 um to 3 um) and raised the stress to 2.4 V to 2.5 V at tt and the fitted slope to -4 ps/V to -13 ps/V, so it must be timed and sized with the kick, not added to it;
