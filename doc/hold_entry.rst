@@ -531,7 +531,7 @@ Why the third attempt was not adopted
 What the next attempt needs
 ---------------------------
 
-The first two attempts met the hold slope on the schematic and the third came within 8.64 ps/V of it, and the third met 60 dB of SFDR there at every corner. Each failed after extraction, where the wiring of the layout generator adds capacitance to the nodes that decide the instant and slows the drivers of g and mtg. The block as built loses as much from extraction (boost time 0.498 ns on the schematic and 1.06 ns after it).
+The first two attempts met the hold slope on the schematic, and the third reached 8.64 ps/V against 6.5 ps/V but met 60 dB of SFDR there at every corner. Each failed after extraction, where the wiring of the layout generator adds capacitance to the nodes that decide the instant and slows the drivers of g and mtg. The block as built loses as much from extraction (boost time 0.498 ns on the schematic and 1.06 ns after it).
 
 The wiring capacitance, not the wiring resistance, causes most of that loss. Three ngspice runs of the extracted step deck of the block as built at tt (the layout of the cell as built, which is unchanged since commit 2d37f53, deck from `signoff sim signoff/bsw_fast.toml step --corner tt`, edited copies not committed) gave:
 
