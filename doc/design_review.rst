@@ -126,7 +126,7 @@ A third review read the block as built after the first step and ran short cases 
    * - R3.3
      - At the start of track the fast-charge paths fight the hold clamps, which release only after trk, k and hb switch, and about 0.1 ns of the boost budget is lost.
      - medium
-     - Not fixed in the block. A variant that drove k and hb from clk and q in one gate cut the boost time by 0.05 ns to 0.1 ns on the schematic at four corners, but its hold slope reached -49 ps/V at ss, 1.62 V, 125 C and its AND-OR-invert stage raised the overshoot of the delay line to 2.048 V at tt. The second hold-entry attempt released Mb, Md and mtg from the rising clk in one gate and gave 0.442 ns on the schematic against 0.498 ns, but it was not adopted with its hold entry. The third released hb one gate after clk and flipped its latch one device after clk, and gave 0.668 ns at ss_1v62_m40 on the schematic.
+     - Not fixed in the block. A variant that drove k and hb from clk and q in one gate cut the boost time by 0.05 ns to 0.1 ns on the schematic at four corners, but its hold slope reached -49 ps/V at ss, 1.62 V, 125 C and its AND-OR-invert stage raised the overshoot of the delay line to 2.048 V at tt. The second hold-entry attempt released Mb, Md and mtg from the rising clk in one gate and gave 0.442 ns on the schematic against 0.498 ns, but it was not adopted with its hold entry. The third released hb one gate after clk and flipped its latch one device after clk, and gave 0.668 ns at ss_1v62_m40 in its 13-corner schematic run ("Hold entry of bsw_fast", third attempt).
      - Step bench boost time at all 13 corners. Pending: bsw_fast:spec:boost_time, ottswitchsizer:design:track_start
 
 Review of the first attempted hold entry

@@ -398,9 +398,9 @@ Mtc, Mtv, Mtn, Mtp, C1, Mkp, Mkn, the trk inverter and the keepers of yg and ygi
 
 About 100 variants were run on the schematic with `signoff sim` on a copy of signoff/bsw_fast.toml whose schematic pointed to each variant (step, dynamic and stress, `--schematic --samples 0`), mostly at tt, ss_1v62_125 and ss_1v62_m40. The variants and the configuration were kept outside the project. Three findings decided the design:
 
-- **The input's slope moves the instant.** In an early variant at ss_1v62_125 the held error was the same for rising and falling inputs at the same level, and its second harmonic was in phase with the square of the slope. A 99 MHz input (bin 99, so consecutive samples are nearly equal) gave a component 4.2 times larger than at 49 MHz, and a 1 MHz input one 24 times smaller, so the error goes with the square of the slope and not with the previous sample. Any node that decides the instant and has capacitance to a rail lags b by R C times the slope, here u by 12 mV to 35 mV at 0.15 V/ns. That lag costs little when the kick carries u through the threshold of a light, fast inverter. It costs 15 ps to 45 ps when u stalls part way and the next stage switches slowly on it. Sizing for a full, fast flip took SFDR at tt from 57.1 dB to 78 dB to 81 dB, and at ss_1v62_125 from 48.8 dB to 62 dB to 63 dB.
-- **A node held at t must not carry a capacitor to a rail.** A variant that also kicked v gave an equal sampling instant for rising and falling inputs, but in track C2v drew its charge from Cb as the input moved, so g minus vin fell by 41.5 mV per V of input and the fitted slope became -7.6 ps/V at ss_1v62_125.
-- **The kick and the swings of b pull the latch devices in opposite directions.** When hb rises, b falls by up to 1.4 V in about 0.1 ns, and u follows only through Mua. With a 0.6 um Mua, u rose 0.92 V above t, and the latch devices reached 2.36 V at tt. A stronger Mua holds u, but the kick must beat the same device within its 20 ps to 40 ps edge, and variants with Mua of 1.5 um to 2 um lost the flip at the start of track at 1.62 V. Roughly, the lag times the lost part of the kick cannot fall below the swing of b times the kick's edge over twice the swing's duration, about 0.14 V at tt. Releasing ku during the fall of b (Mkup3 on dl2) brought the stress at tt to 2.016 V.
+- **The input's slope moves the instant.** In an early variant at ss_1v62_125 the held error was the same for rising and falling inputs at the same level, and its second harmonic was in phase with the square of the slope. In ngspice runs of that variant's dynamic deck with the source moved to 99 MHz (bin 99, so consecutive samples are nearly equal) and to 1 MHz, the component was 4.2 times larger than at 49 MHz and 24 times smaller, so the error goes with the square of the slope and not with the previous sample. Any node that decides the instant and has capacitance to a rail lags b by R C times the slope. Reruns of the variants' dynamic decks that also wrote the internal nodes put the lag of u at 12 mV to 35 mV at 0.15 V/ns. That lag costs little when the kick carries u through the threshold of a light, fast inverter. It costs 15 ps to 45 ps when u stalls part way and the next stage switches slowly on it. Sizing for a full, fast flip took SFDR at tt from 57.1 dB to 78 dB to 81 dB, and at ss_1v62_125 from 48.8 dB to 62 dB to 63 dB.
+- **A node held at t must not carry a capacitor to a rail.** A variant that also kicked v gave an equal sampling instant for rising and falling inputs, but in track C2v drew its charge from Cb as the input moved, so g minus vin fell by 41.5 mV per V of input (a fit to 26 hold entries of a 300 ns rerun of its dynamic deck) and the fitted slope became -7.6 ps/V at ss_1v62_125.
+- **The kick and the swings of b pull the latch devices in opposite directions.** When hb rises, b falls by up to 1.4 V in about 0.1 ns, and u follows only through Mua. With a 0.6 um Mua, u rose 0.92 V above t, and the latch devices reached 2.36 V at tt. A stronger Mua holds u, but the kick must beat the same device within its 20 ps to 40 ps edge, and variants with Mua of 1.5 um to 2 um lost the flip at the start of track at 1.62 V. Roughly, the lag times the lost part of the kick cannot fall below the swing of b times the kick's edge over twice the swing's duration, about 0.14 V at tt (an estimate from those figures, not a run). Releasing ku during the fall of b (Mkup3 on dl2) brought the stress at tt to 2.016 V.
 
 The table gives the variant that balanced these best, on the schematic at all 13 corners, from `signoff sim` with step, dynamic and stress on that variant (not committed). Slopes are signed.
 
@@ -525,8 +525,8 @@ HD2 was the largest spur, except at five of the six 1.98 V corners, where HD3 wa
 Why the third attempt was not adopted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- After extraction it did not work. `signoff run signoff/bsw_fast.toml` on a scratch copy of the project with this variant's netlist passed DRC and LVS, but the step bench found no valid settling case at any corner. In the extracted tt run the kick at the start of track took u only to 0.61 V with b at vss, and the latch stayed in its hold state. The wiring added 10.8 fF to u, 3.9 fF of it to v, whose rise pushes u back up. Two variants with a larger C2u (5.5 um and 6 um) did track after extraction (`signoff sim ... step dynamic` at tt, ss_1v62_125 and ss_1v62_m40), but gave SFDR of 49.2 dB and 55.0 dB at tt and 41.8 dB and 46.3 dB at ss_1v62_125, hold delays of 0.54 ns to 1.74 ns and boost times of 0.94 ns to 3.7 ns, and one of them lost the flip at ss_1v62_m40. These are worse than the block as built after extraction. Three more variants with C2u of 6 um and Mbp of 10 um to 16 um gave 53.3 dB to 55.8 dB at tt and 45.2 dB to 48.5 dB at ss_1v62_125 after extraction, step slopes of 26 ps/V to 69 ps/V, and lost the flip at ss_1v62_m40.
-- On the schematic it missed t_junction at all 13 corners (0.33 V to 0.58 V against 0.267 V worst for the block as built), the rail-tied stress rows at tt (2.016 V and 2.052 V), where the block as built meets them, the hold slope at four corners (8.64 ps/V worst) and the boost time at ss_1v62_m40 (0.668 ns). At tt, t was 0.36 V below vdd when b reached vss in hold, most likely because Cb loses charge through Mc between the instant and the rise of hb (reasoned from the node voltages, not isolated). A variant with Mc's gate on gi made it worse (0.50 V).
+- After extraction it did not work. `signoff run signoff/bsw_fast.toml` on a scratch copy of the project with this variant's netlist passed DRC and LVS, but the step bench found no valid settling case at any corner. In the extracted tt run the kick at the start of track took u only to 0.61 V with b at vss, and the latch stayed in its hold state. The extracted netlist of that run adds 10.8 fF of wiring to u, 3.9 fF of it to v, whose rise pushes u back up. Two variants with a larger C2u (5.5 um and 6 um) did track after extraction (`signoff sim ... step dynamic` at tt, ss_1v62_125 and ss_1v62_m40), but gave SFDR of 49.2 dB and 55.0 dB at tt and 41.8 dB and 46.3 dB at ss_1v62_125, hold delays of 0.54 ns to 1.74 ns and boost times of 0.94 ns to 3.7 ns, and one of them lost the flip at ss_1v62_m40. These are worse than the block as built after extraction. Three more variants with C2u of 6 um and Mbp of 10 um to 16 um gave 53.3 dB to 55.8 dB at tt and 45.2 dB to 48.5 dB at ss_1v62_125 after extraction, step slopes of 26 ps/V to 69 ps/V, and lost the flip at ss_1v62_m40.
+- On the schematic it missed t_junction at all 13 corners (0.33 V to 0.58 V against 0.267 V worst for the block as built in the same run on 3176403), the rail-tied stress rows at tt (2.016 V and 2.052 V), where the block as built meets them ("bsw_fast results", schematic run on 3176403), the hold slope at four corners (8.64 ps/V worst) and the boost time at ss_1v62_m40 (0.668 ns). At tt, t was 0.36 V below vdd when b reached vss in hold, most likely because Cb loses charge through Mc between the instant and the rise of hb (reasoned from the node voltages, not isolated). A variant with Mc's gate on gi made it worse (0.50 V).
 
 What the next attempt needs
 ---------------------------
