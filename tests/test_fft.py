@@ -27,13 +27,14 @@ def figures(text):
     return {name: values[-1] for name, values in listed_figures(text).items()}
 
 
-def sine(time, frequency):
-    return 0.9 + 0.5 * np.sin(2 * np.pi * frequency * time)
+def sine(time, frequency, phase=0.0):
+    return 0.9 + 0.5 * np.sin(2 * np.pi * frequency * time + phase)
 
 
 # the bench clock and a switch that holds exactly the value asked for, on a 50 ps grid
 def dynamic_run(warmup=fft.WARMUP_CYCLES, cycles=fft.SAMPLED_CYCLES, frequency=49e6, hd2=0.0, hd3=0.0,
-                delay=0.5 * NS, slope=0.0, input_tone=0.0, fall_shift=None, gain=1.0, current=None):
+                delay=0.5 * NS, slope=0.0, input_tone=0.0, fall_shift=None, gain=1.0, current=None,
+                phase=0.0, fall_middles=False):
     count = warmup + cycles + 1
     stop = (10 * (count - 1) + 6) * NS
     rises = (5.5 + 10 * np.arange(count)) * NS
@@ -42,22 +43,27 @@ def dynamic_run(warmup=fft.WARMUP_CYCLES, cycles=fft.SAMPLED_CYCLES, frequency=4
         cycle, shift = fall_shift
         falls[cycle] += shift
 
-    # put a time point on every clock corner, so that the 50 % points are exact
+    # put a time point on every clock corner, so that the 50 % points are exact, and on request one at
+    # the middle of every falling ramp
     corners = np.column_stack([rises, rises + RAMP, falls, falls + RAMP]).ravel()
     levels = np.tile([0.0, VDD, VDD, 0.0], count)
-    time = np.unique(np.round(np.concatenate([np.arange(0, stop + STEP / 2, STEP), corners[corners <= stop]]), 16))
+    points = [np.arange(0, stop + STEP / 2, STEP), corners[corners <= stop]]
+    if fall_middles:
+        middles = falls + RAMP / 2
+        points.append(middles[middles <= stop])
+    time = np.unique(np.round(np.concatenate(points), 16))
     clk = np.interp(time, np.concatenate(([0.0], corners)), np.concatenate(([0.0], levels)))
 
     omega = 2 * np.pi * frequency
-    source = sine(time, frequency) + input_tone * 0.5 * np.sin(2 * np.pi * 10e6 * time)
+    source = sine(time, frequency, phase) + input_tone * 0.5 * np.sin(2 * np.pi * 10e6 * time)
 
     # held value of each cycle, sampled when the switch opens
     vout = source.copy()
     for k in range(count - 1):
         tau = falls[k] + RAMP / 2
-        opened = tau + delay + slope * (sine(tau, frequency) - 0.9)
-        phase = omega * opened
-        held = 0.9 + gain * 0.5 * (math.sin(phase) + hd2 * math.cos(2 * phase) + hd3 * math.cos(3 * phase))
+        opened = tau + delay + slope * (sine(tau, frequency, phase) - 0.9)
+        angle = omega * opened + phase
+        held = 0.9 + gain * 0.5 * (math.sin(angle) + hd2 * math.cos(2 * angle) + hd3 * math.cos(3 * angle))
         vout[(time >= falls[k]) & (time <= rises[k + 1])] = held
 
     supply = np.full_like(time, -100e-6) if current is None else -current(time)
@@ -142,6 +148,13 @@ def test_sampling_slope_and_its_sign(tmp_path, capsys, slope_ps):
     assert found["hd2_db"] == pytest.approx(decibels(abs(slope_ps) * PS * 0.5 * omega / 2), abs=0.5)
 
 
+def test_sampling_slope_with_the_input_at_45_degrees(tmp_path, capsys):
+    code, found, captured = read_run(tmp_path, capsys, dynamic_run(slope=20 * PS, phase=math.pi / 4))
+    assert code == 0, captured.err
+    print(f"sampling slope {found['delay_slope_ps_per_v']:.3f} ps/V from 20 ps/V with the input at 45 degrees")
+    assert found["delay_slope_ps_per_v"] == pytest.approx(20.0, rel=0.03)
+
+
 def test_supply_current_is_the_mean_over_the_sampled_cycles(tmp_path, capsys):
     first = (5.525 + 10 * fft.WARMUP_CYCLES) * NS
     last = first + fft.SAMPLED_CYCLES * 10 * NS
@@ -168,6 +181,31 @@ def test_warmup_can_be_given(tmp_path, capsys):
     code, found, captured = read_run(tmp_path, capsys, dynamic_run(warmup=2, hd2=1e-3), "--warmup", "2")
     assert code == 0, captured.err
     assert found["hd2_db"] == pytest.approx(-60, abs=0.1)
+
+
+def test_sample_written_at_the_middle_of_every_falling_clk_ramp(tmp_path, capsys):
+    hd2, hd3 = -60, -70
+    reports = {}
+    for middles in (False, True):
+        folder = tmp_path / ("middles" if middles else "plain")
+        folder.mkdir()
+        run = dynamic_run(hd2=10 ** (hd2 / 20), hd3=10 ** (hd3 / 20), fall_middles=middles)
+        code, found, captured = read_run(folder, capsys, run)
+        assert code == 0, captured.err
+        reports[middles] = captured.out.splitlines()
+    print(f"record with a point at vdd/2 on every falling clk ramp: {reports[True][0]}")
+
+    # check that the written file keeps those points at exactly vdd/2 on a falling ramp
+    waves = fft.read_wrdata(tmp_path / "middles" / "dynamic.dat")
+    points = np.flatnonzero(waves["v(clk)"] == 0.5 * waves["v(vdd)"])
+    assert len(points) == fft.WARMUP_CYCLES + fft.SAMPLED_CYCLES
+    assert np.all(waves["v(clk)"][points - 1] > waves["v(clk)"][points + 1])
+
+    assert reports[True] == reports[False]
+    assert found["hd2_db"] == pytest.approx(hd2, abs=0.1)
+    assert found["hd3_db"] == pytest.approx(hd3, abs=0.1)
+    assert found["sfdr_db"] == pytest.approx(-hd2, abs=0.1)
+    assert found["idd_ua"] == pytest.approx(100.0, rel=1e-3)
 
 
 # limits

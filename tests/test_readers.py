@@ -224,6 +224,17 @@ def test_gate_that_never_boosts_is_an_error(tmp_path, capsys):
     assert "never reaches 90 %" in captured.err
 
 
+def test_gate_that_follows_the_input_never_boosts(tmp_path, capsys):
+    columns = step_run()
+    columns["v(xdut.g)"] = columns["v(vin)"].copy()
+    code, found, captured = read_step(tmp_path, capsys, columns)
+    print(f"gate equal to the input: exit {code}, {captured.err.strip()}")
+    assert code != 0
+    assert found == {}
+    assert ("track phase at 15.525 ns: v(g) - v(vin) ends at 0.0000 V, so it never reaches 90 % of a boost"
+            in captured.err)
+
+
 def test_gate_already_boosted_at_the_clock_edge_is_an_error(tmp_path, capsys):
     columns = step_run()
     columns["v(xdut.g)"] = columns["v(vin)"] + 1.0
