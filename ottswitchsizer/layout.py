@@ -110,9 +110,9 @@ STRAP_WEIGHT = 2
 STAR_M2_MARGIN = 60
 STAR_M3_MARGIN = 110
 
-# Net weights of the bootstrapped switch: its boosted nodes, the kicked gate of Mt, the phases that time
+# Net weights of the bootstrapped switch: its boosted nodes, the gate of Mt, the phases that time
 # hold entry, and the sampling path. Other nets weigh 1.
-NET_WEIGHTS = {"mtg": 6, "g": 4, "gi": 4, "t": 4, "b": 2, "trk": 5, "trkb": 5, "hb": 5, "k": 4,
+NET_WEIGHTS = {"mtg": 6, "g": 4, "gi": 4, "t": 4, "b": 2, "trk": 5, "trkb": 5, "hd": 5, "mtk": 5,
                "yg": 3, "ygi": 3, "vin": 2, "vout": 2}
 SUPPLY_WEIGHT = 0.05
 WIDE_NETS = {"g", "t", "vin", "vout"}

@@ -26,15 +26,12 @@ def load(path):
         raise DesignError(f"{path}: {error}") from None
     if not isinstance(record, dict):
         raise DesignError(f"{path}: the design record is not a JSON object")
-    for key in ("cell", "devices", "capacitors", "delay_stages"):
+    for key in ("cell", "devices", "capacitors"):
         if key not in record:
             raise DesignError(f"{path}: the design record has no '{key}'")
     for key in ("devices", "capacitors"):
         if not isinstance(record[key], dict) or not all(isinstance(entry, dict) for entry in record[key].values()):
             raise DesignError(f"{path}: '{key}' must map each name to a table of sizes")
-    stages = record["delay_stages"]
-    if isinstance(stages, bool) or not isinstance(stages, int) or stages < 3 or stages % 2 == 0:
-        raise DesignError(f"{path}: delay_stages must be an odd whole number of at least 3, not {stages!r}")
     return record
 
 
@@ -75,7 +72,40 @@ def mim_line(record, instance, nets, name):
     return f"{instance} {nets} {MIM} W={size['w']:.10g} L={size['l']:.10g} mult=1"
 
 
-def render(record, source="the design record"):
+def load_wiring(path):
+    """Lumped wiring capacitors of an extraction, as (first net, second net, farads) with their source."""
+    path = Path(path)
+    try:
+        wiring = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise DesignError(f"{path}: {error}") from None
+    if not isinstance(wiring, dict) or not isinstance(wiring.get("capacitors"), list) or not wiring["capacitors"]:
+        raise DesignError(f"{path}: the wiring file needs a non-empty list 'capacitors'")
+    if not isinstance(wiring.get("source"), str) or not wiring["source"].strip():
+        raise DesignError(f"{path}: the wiring file must name the extraction it came from in 'source'")
+    capacitors = []
+    for index, entry in enumerate(wiring["capacitors"]):
+        if not (isinstance(entry, list) and len(entry) == 3 and all(isinstance(net, str) and net for net in entry[:2])):
+            raise DesignError(f"{path}: capacitor {index} must be [net, net, femtofarads]")
+        first, second, value = entry
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
+            raise DesignError(f"{path}: capacitor {index} ({first} to {second}) must be a positive number of fF, not {value!r}")
+        if first == second:
+            raise DesignError(f"{path}: capacitor {index} joins {first} to itself")
+        capacitors.append((first, second, value * 1e-15))
+    return wiring["source"].strip(), capacitors
+
+
+def wiring_text(wiring):
+    if wiring is None:
+        return ""
+    source, capacitors = wiring
+    lines = ["", f"* lumped wiring capacitance from {source}; a design variant, never laid out or signed off"]
+    lines += [f"Cwire{index} {first} {second} {value:.4g}" for index, (first, second, value) in enumerate(capacitors, start=1)]
+    return "\n".join(lines) + "\n"
+
+
+def render(record, source="the design record", wiring=None):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     template = environment.get_template(f"{record['cell']}.spice.j2")
@@ -83,7 +113,7 @@ def render(record, source="the design record"):
               f"* sized at {record.get('sized_at', 'an unnamed corner')} by {record.get('method', 'an unnamed method')}")
     text = template.render(
         header=header,
-        stages=record["delay_stages"],
+        wiring=wiring_text(wiring),
         mos=lambda instance, nets, kind, name: mos_line(record, instance, nets, kind, name),
         mim=lambda instance, nets, name: mim_line(record, instance, nets, name),
     )
@@ -94,12 +124,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="ottswitchsizer netlist", description="write a cell's schematic netlist from its design record")
     parser.add_argument("design", help="designs/CELL.json")
     parser.add_argument("-o", "--output", help="default: cells/CELL.spice")
+    parser.add_argument("--wiring", help="JSON file of lumped wiring capacitors to add, for a design variant")
     args = parser.parse_args(argv)
     try:
         record = load(args.design)
+        wiring = load_wiring(args.wiring) if args.wiring else None
         # Name the record by its folder and file only, so the header is the same from any working folder
         design = Path(args.design).resolve()
-        text = render(record, f"{design.parent.name}/{design.name}")
+        text = render(record, f"{design.parent.name}/{design.name}", wiring)
     except (DesignError, jinja2.TemplateError) as error:
         print(f"netlist: {error}", file=sys.stderr)
         return 2

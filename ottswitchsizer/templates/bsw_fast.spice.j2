@@ -8,41 +8,28 @@
 * boost capacitor and its bottom plate
 {{ mim("XCb", "t b", "cb") }}
 {{ mos("XMi", "vin gi b b", "nfet", "mi") }}
-{{ mos("XMb", "b hb vss vss", "nfet", "mb") }}
+{{ mos("XMb", "b hd vss vss", "nfet", "mb") }}
 
 * top plate: pass to g in track, recharge in hold
 {{ mos("XMt", "g mtg t t", "pfet", "mt") }}
 {{ mos("XMc", "t g vdd t", "pfet", "mc") }}
 
-* gate discharge: to b first, then to vss
-{{ mos("XMgb", "g mtg b b", "nfet", "mgb") }}
-{{ mos("XMgib", "gi mtg b b", "nfet", "mgib") }}
-{{ mos("XMp", "g vdd x vss", "nfet", "mp") }}
-{{ mos("XMd", "x hb vss vss", "nfet", "md") }}
+* g: fast charge in track, pulled to vss through the cascode at the hold edge
+{{ mos("XMp", "g vdd yg vss", "nfet", "mp") }}
+{{ mos("XMd", "yg hd vss vss", "nfet", "md") }}
+{{ mos("XM7", "yg hd vdd vdd", "pfet", "m7") }}
 
-* fast charge of g: pulled up in track, held by a keeper through the hold delay, then pulled down
-{{ mos("XM7p", "yg trkb vdd vdd", "pfet", "m7p") }}
-{{ mos("XM7k", "yg dl%d vdd vdd" % (stages - 1), "pfet", "keeper") }}
-{{ mos("XM7n1", "yg trkb ng vss", "nfet", "m7n") }}
-{{ mos("XM7n2", "ng dl%d vss vss" % (stages - 1), "nfet", "m7n") }}
-{{ mos("XM8", "g vdd yg vss", "nfet", "m8") }}
-
-* pre-drive of gi, then lift with g
-{{ mos("XM11", "ygi trkb vdd vdd", "pfet", "m11") }}
-{{ mos("XM11k", "ygi dl%d vdd vdd" % (stages - 1), "pfet", "keeper") }}
-{{ mos("XM12n1", "ygi trkb ngi vss", "nfet", "m12") }}
-{{ mos("XM12n2", "ngi dl%d vss vss" % (stages - 1), "nfet", "m12") }}
-{{ mos("XM10", "gi vdd ygi vss", "nfet", "m10") }}
+* gi: pre-drive in track, lift with g, pulled to vss with g
+{{ mos("XMpi", "gi vdd ygi vss", "nfet", "mpi") }}
+{{ mos("XMdi", "ygi hd vss vss", "nfet", "mdi") }}
+{{ mos("XM11", "ygi hd vdd vdd", "pfet", "m11") }}
 {{ mos("XM9", "gi mtg g t", "pfet", "m9") }}
 
-* Mt gate: pulled to b in track, kicked up at hold entry and held at t
-{{ mos("XMtc", "mtg gi b b", "nfet", "mtc") }}
+* Mt gate: pulled to b in track, lifted to vdd at the hold edge, then held at t
 {{ mos("XMtv", "mtg vdd mtn b", "nfet", "mtv") }}
-{{ mos("XMtn", "mtn trk b b", "nfet", "mtn") }}
+{{ mos("XMtn", "mtn mtk b b", "nfet", "mtn") }}
+{{ mos("XMtu", "mtg mtk vdd t", "pfet", "mtu") }}
 {{ mos("XMtp", "mtg g t t", "pfet", "mtp") }}
-{{ mim("XC1", "mtg k", "c1") }}
-{{ mos("XMkp", "k trk vdd vdd", "pfet", "mkp") }}
-{{ mos("XMkn", "k trk vss vss", "nfet", "mkn") }}
 
 * clock gate: latch open while clk is low, cleared while en is low
 {{ mos("XMclkp", "clkb clk vdd vdd", "pfet", "logic_p") }}
@@ -60,24 +47,18 @@
 {{ mos("XMqp", "q qb vdd vdd", "pfet", "logic_p") }}
 {{ mos("XMqn", "q qb vss vss", "nfet", "logic_n") }}
 
-* track phase: clk and the latch
+* phases: clk and the latch, a buffer chain to the hold drive, and the Mt gate clock, which falls before hd rises and rises after hd falls
 {{ mos("XMtrkbp1", "trkb clk vdd vdd", "pfet", "nand_p") }}
 {{ mos("XMtrkbp2", "trkb q vdd vdd", "pfet", "nand_p") }}
 {{ mos("XMtrkbn1", "trkb clk na vss", "nfet", "nand_n") }}
 {{ mos("XMtrkbn2", "na q vss vss", "nfet", "nand_n") }}
-{{ mos("XMtrkp", "trk trkb vdd vdd", "pfet", "drive_p") }}
-{{ mos("XMtrkn", "trk trkb vss vss", "nfet", "drive_n") }}
-
-* hold phase: rises after the delay line, falls at once
-* The delay comes from MOS capacitors on short stages, not from long channels, to keep the Miller overshoot of the stages low.
-{% for stage in range(1, stages + 1) -%}
-{{ mos("XMdl%dp" % stage, "dl%d %s vdd vdd" % (stage, "trkb" if stage == 1 else "dl%d" % (stage - 1)), "pfet", "delay_p") }}
-{{ mos("XMdl%dn" % stage, "dl%d %s vss vss" % (stage, "trkb" if stage == 1 else "dl%d" % (stage - 1)), "nfet", "delay_n") }}
-{{ mos("XMdc%d" % stage, "vss dl%d vss vss" % stage, "nfet", "delay_cap") }}
-{% endfor -%}
-{{ mos("XMhbp1", "hbp trk vdd vdd", "pfet", "hold_p") }}
-{{ mos("XMhbp2", "hb dl%d hbp vdd" % stages, "pfet", "hold_p") }}
-{{ mos("XMhbn1", "hb trk vss vss", "nfet", "hold_n") }}
-{{ mos("XMhbn2", "hb dl%d vss vss" % stages, "nfet", "hold_n") }}
-
+{{ mos("XMtrkp", "trk trkb vdd vdd", "pfet", "track_p") }}
+{{ mos("XMtrkn", "trk trkb vss vss", "nfet", "track_n") }}
+{{ mos("XMhdp", "hd trk vdd vdd", "pfet", "hold_p") }}
+{{ mos("XMhdn", "hd trk vss vss", "nfet", "hold_n") }}
+{{ mos("XMmtkp1", "mtkp trkb vdd vdd", "pfet", "mtk_p") }}
+{{ mos("XMmtkp2", "mtk hd mtkp vdd", "pfet", "mtk_p") }}
+{{ mos("XMmtkn1", "mtk trkb vss vss", "nfet", "mtk_n") }}
+{{ mos("XMmtkn2", "mtk hd vss vss", "nfet", "mtk_n") }}
+{{ wiring }}
 .ends bsw_fast
