@@ -46,12 +46,14 @@ def elements(text):
     return {found["name"]: found for found in map(element, cell_lines(text))}
 
 
-def template_map(stages):
+def template_map():
     text = TEMPLATE.read_text()
-    devices = dict(re.findall(r'mos\("(\w+)", .*?, "[np]fet", "(\w+)"\)', text))
-    for pattern, key in re.findall(r'mos\("(\w+%d\w*)" % stage, .*?"[np]fet", "(\w+)"\)', text):
-        devices.update({pattern % stage: key for stage in range(1, stages + 1)})
-    capacitors = dict(re.findall(r'mim\("(\w+)", .*?, "(\w+)"\)', text))
+    devices = dict(re.findall(r'mos\("(\w+)", "[\w ]+", "[np]fet", "(\w+)"\)', text))
+    capacitors = dict(re.findall(r'mim\("(\w+)", "[\w ]+", "(\w+)"\)', text))
+
+    # Fail on any call the patterns above miss, to avoid a device dropping out of the checks
+    assert len(devices) == text.count("mos("), "a mos() call in the template is not in the form the test reads"
+    assert len(capacitors) == text.count("mim("), "a mim() call in the template is not in the form the test reads"
     return devices, capacitors
 
 
@@ -105,7 +107,8 @@ def test_only_kit_devices_in_the_cell():
 
 def test_every_mos_takes_its_size_from_the_record():
     record = committed_record()
-    devices, capacitors = template_map(record["delay_stages"])
+    devices, capacitors = template_map()
+    print(f"{len(devices)} MOS and {len(capacitors)} MIM instances in the template")
     found = elements(CELL.read_text())
     mos = {name: item for name, item in found.items() if "fet" in item["model"]}
     assert set(mos) == set(devices)
@@ -130,8 +133,8 @@ def test_every_mos_takes_its_size_from_the_record():
 
 
 def test_junctions_of_two_finger_device_by_hand():
-    # Mi: W 4 um in 2 fingers of 2 um, one shared drain strip, two source strips of 0.29 um
-    values = elements(CELL.read_text())["XMi"]["values"]
+    # Mc: W 4 um in 2 fingers of 2 um, one shared drain strip, two source strips of 0.29 um
+    values = elements(CELL.read_text())["XMc"]["values"]
     assert values["W"] == "4" and values["L"] == "0.15" and values["nf"] == "2"
     assert float(values["ad"]) == pytest.approx(0.58, abs=1e-9)
     assert float(values["as"]) == pytest.approx(1.16, abs=1e-9)
@@ -140,13 +143,13 @@ def test_junctions_of_two_finger_device_by_hand():
 
 
 def test_junctions_of_eight_finger_device_by_hand():
-    # Ms: W 20 um in 8 fingers of 2.5 um, 4 drain strips and 5 source strips
+    # Ms: W 24 um in 8 fingers of 3 um, 4 drain strips and 5 source strips
     values = elements(CELL.read_text())["XMs"]["values"]
-    assert values["W"] == "20" and values["nf"] == "8"
-    assert float(values["ad"]) == pytest.approx(2.9, abs=1e-9)
-    assert float(values["as"]) == pytest.approx(3.625, abs=1e-9)
-    assert float(values["pd"]) == pytest.approx(22.32, abs=1e-9)
-    assert float(values["ps"]) == pytest.approx(27.9, abs=1e-9)
+    assert values["W"] == "24" and values["L"] == "0.15" and values["nf"] == "8"
+    assert float(values["ad"]) == pytest.approx(3.48, abs=1e-9)
+    assert float(values["as"]) == pytest.approx(4.35, abs=1e-9)
+    assert float(values["pd"]) == pytest.approx(26.32, abs=1e-9)
+    assert float(values["ps"]) == pytest.approx(32.9, abs=1e-9)
 
 
 def test_sampling_capacitor_by_hand():
@@ -160,13 +163,19 @@ def test_sampling_capacitor_by_hand():
     assert values["mult"] == "1"
 
 
-def test_boost_and_kick_capacitors_by_hand():
-    # 2 fF/um2 on 18.65 um squared and on 5.15 um squared
+def test_boost_capacitor_by_hand():
+    # 2 fF/um2 on 22.15 um squared is 981.2 fF
     found = elements(CELL.read_text())
-    for name, expected in (("XCb", 695.6e-15), ("XC1", 53.0e-15)):
-        values = found[name]["values"]
-        capacitance = 2e-15 * (float(values["W"]) + 0.15) * (float(values["L"]) + 0.15)
-        assert capacitance == pytest.approx(expected, rel=1e-3), name
+    values = found["XCb"]["values"]
+    capacitance = 2e-15 * (float(values["W"]) + 0.15) * (float(values["L"]) + 0.15)
+    assert capacitance == pytest.approx(981.2e-15, rel=1e-3)
+    assert found["XCb"]["nets"] == ["t", "b"]
+    assert values["mult"] == "1"
+
+
+def test_cs_and_cb_are_the_only_capacitors():
+    capacitors = {name for name, found in elements(CELL.read_text()).items() if found["model"].endswith("cap_mim_m3_1")}
+    assert capacitors == {"XCs", "XCb"}
 
 
 # bad design records
@@ -178,7 +187,8 @@ BAD_RECORDS = [
     ("design_zero_length.json", "devices.mb.l"),
     ("design_fractional_fingers.json", "devices.mt.nf"),
     ("design_infinite_width.json", "devices.ms.w"),
-    ("design_missing_device.json", "'m8'"),
+    ("design_missing_device.json", "device 'mtu'"),
+    ("design_missing_capacitor.json", "capacitor 'cb'"),
     ("design_no_capacitors.json", "'capacitors'"),
     ("design_not_json.json", "design_not_json.json"),
 ]
@@ -186,6 +196,7 @@ BAD_RECORDS = [
 
 @pytest.mark.parametrize("case, named", BAD_RECORDS, ids=[case for case, _ in BAD_RECORDS])
 def test_bad_record_fails_and_writes_nothing(case, named, tmp_path, capsys):
+    print(f"writing the netlist of {case}")
     output = tmp_path / "bsw_fast.spice"
     assert netlist.main([str(CASES / case), "-o", str(output)]) == 2
     message = capsys.readouterr().err
@@ -219,24 +230,20 @@ def test_small_width_passes(tmp_path):
     assert elements(output.read_text())["XMs"]["values"]["W"] == "0.001"
 
 
-@pytest.mark.parametrize("stages", [0, 1, 2, 4, 2.5, "three", True])
-def test_bad_delay_stages_fail(stages, tmp_path, capsys):
+def test_leftover_keys_of_the_old_hold_entry_are_ignored(tmp_path):
     record = committed_record()
-    record["delay_stages"] = stages
+    record["delay_stages"] = 3
+    record["capacitors"]["c1"] = {"w": 5.0, "l": 5.0}
+    record["devices"]["mgb"] = {"w": 4.0, "l": 0.15, "nf": 2}
+    record["devices"]["keeper"] = {"w": 0.42, "l": 1.0, "nf": 1}
+    print("writing a record that still carries delay_stages, c1, mgb and keeper")
     output = tmp_path / "bsw_fast.spice"
-    assert netlist.main([str(write_record(tmp_path / "stages.json", record)), "-o", str(output)]) == 2
-    assert "delay_stages" in capsys.readouterr().err
-    assert not output.exists()
+    assert netlist.main([str(write_record(tmp_path / "leftover.json", record)), "-o", str(output)]) == 0
 
-
-def test_five_delay_stages_pass(tmp_path):
-    record = committed_record()
-    record["delay_stages"] = 5
-    output = tmp_path / "bsw_fast.spice"
-    assert netlist.main([str(write_record(tmp_path / "five.json", record)), "-o", str(output)]) == 0
-    text = output.read_text()
-    assert "XMhbn2 hb dl5 vss vss" in text
-    assert "XM7n2 ng dl4 vss vss" in text
+    # Expect exactly the committed cell's element lines, so no C1 and no extra device
+    assert cell_lines(output.read_text()) == cell_lines(CELL.read_text())
+    devices, capacitors = template_map()
+    assert set(elements(output.read_text())) == set(devices) | set(capacitors)
 
 
 @pytest.mark.parametrize("broken", [["devices"], ["devices", "ms"], []])
