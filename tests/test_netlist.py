@@ -261,6 +261,78 @@ def test_wrong_json_types_fail(broken, tmp_path, capsys):
     assert not output.exists()
 
 
+# wiring variant
+
+def write_variant(tmp_path, wiring):
+    print(f"writing the netlist with the wiring of {Path(wiring).name}")
+    output = tmp_path / "bsw_fast.spice"
+    return netlist.main([str(ROOT / DESIGN), "--wiring", str(wiring), "-o", str(output)]), output
+
+
+def test_wiring_adds_exactly_its_capacitors(tmp_path):
+    code, output = write_variant(tmp_path, CASES / "wiring_good.json")
+    assert code == 0
+    text = output.read_text()
+    plain = cell_lines(CELL.read_text())
+    lines = cell_lines(text)
+    assert lines[:len(plain)] == plain
+
+    # 11.7 fF is 1.17e-14 F, 32.3 fF is 3.23e-14 F and 17.8 fF is 1.78e-14 F
+    assert lines[len(plain):] == ["Cwire1 g vss 1.17e-14", "Cwire2 t b 3.23e-14", "Cwire3 mtg vdd 1.78e-14"]
+    assert float(lines[len(plain)].split()[-1]) == pytest.approx(11.7e-15, rel=1e-9)
+    every = text.splitlines()
+    assert every[every.index("Cwire1 g vss 1.17e-14") - 1].startswith("* lumped wiring capacitance from hand-written test values")
+
+
+def test_smallest_wiring_value_passes(tmp_path):
+    code, output = write_variant(tmp_path, CASES / "wiring_smallest.json")
+    assert code == 0
+    assert cell_lines(output.read_text())[-1] == "Cwire1 g vss 1e-18"
+
+
+BAD_WIRING = [
+    ("wiring_not_json.json", "wiring_not_json.json"),
+    ("wiring_not_object.json", "'capacitors'"),
+    ("wiring_no_capacitors.json", "'capacitors'"),
+    ("wiring_empty_capacitors.json", "'capacitors'"),
+    ("wiring_capacitors_table.json", "'capacitors'"),
+    ("wiring_no_source.json", "'source'"),
+    ("wiring_blank_source.json", "'source'"),
+    ("wiring_source_line_break.json", "'source'"),
+    ("wiring_short_entry.json", "capacitor 1 must be [net, net, femtofarads]"),
+    ("wiring_long_entry.json", "capacitor 1 must be [net, net, femtofarads]"),
+    ("wiring_number_net.json", "capacitor 1 must be [net, net, femtofarads]"),
+    ("wiring_empty_net.json", "capacitor 1 must be [net, net, femtofarads]"),
+    ("wiring_string_value.json", "capacitor 1 (t to b)"),
+    ("wiring_zero.json", "capacitor 1 (t to b)"),
+    ("wiring_negative.json", "capacitor 1 (t to b)"),
+    ("wiring_nan.json", "capacitor 1 (t to b)"),
+    ("wiring_infinite.json", "capacitor 1 (t to b)"),
+    ("wiring_boolean.json", "capacitor 1 (t to b)"),
+    ("wiring_self.json", "capacitor 1 joins t to itself"),
+    ("wiring_self_case.json", "capacitor 1 joins t to itself"),
+    ("wiring_unknown_net.json", "'tt'"),
+    ("wiring_spaced_net.json", "'t b'"),
+]
+
+
+@pytest.mark.parametrize("case, named", BAD_WIRING, ids=[case for case, _ in BAD_WIRING])
+def test_bad_wiring_fails_and_writes_nothing(case, named, tmp_path, capsys):
+    code, output = write_variant(tmp_path, CASES / case)
+    message = capsys.readouterr().err
+    assert code == 2
+    assert message.startswith("netlist: ")
+    assert named in message
+    assert not output.exists()
+
+
+def test_missing_wiring_file_fails_and_writes_nothing(tmp_path, capsys):
+    code, output = write_variant(tmp_path, tmp_path / "no_such_wiring.json")
+    assert code == 2
+    assert "no_such_wiring.json" in capsys.readouterr().err
+    assert not output.exists()
+
+
 # clock gate in ngspice, tt
 
 GATE_COLUMNS = ["time", "v(clka)", "v(ena)", "v(vina)", "v(xdut.g)", "v(xdut.trk)",
