@@ -143,13 +143,13 @@ def test_junctions_of_two_finger_device_by_hand():
 
 
 def test_junctions_of_eight_finger_device_by_hand():
-    # Ms: W 24 um in 8 fingers of 3 um, 4 drain strips and 5 source strips
+    # Ms: W 28 um in 8 fingers of 3.5 um, 4 drain strips and 5 source strips
     values = elements(CELL.read_text())["XMs"]["values"]
-    assert values["W"] == "24" and values["L"] == "0.15" and values["nf"] == "8"
-    assert float(values["ad"]) == pytest.approx(3.48, abs=1e-9)
-    assert float(values["as"]) == pytest.approx(4.35, abs=1e-9)
-    assert float(values["pd"]) == pytest.approx(26.32, abs=1e-9)
-    assert float(values["ps"]) == pytest.approx(32.9, abs=1e-9)
+    assert values["W"] == "28" and values["L"] == "0.15" and values["nf"] == "8"
+    assert float(values["ad"]) == pytest.approx(4.06, abs=1e-9)
+    assert float(values["as"]) == pytest.approx(5.075, abs=1e-9)
+    assert float(values["pd"]) == pytest.approx(30.32, abs=1e-9)
+    assert float(values["ps"]) == pytest.approx(37.9, abs=1e-9)
 
 
 def test_sampling_capacitor_by_hand():
@@ -157,18 +157,18 @@ def test_sampling_capacitor_by_hand():
     found = elements(CELL.read_text())
     values = found["XCs"]["values"]
     capacitance = 2e-15 * (float(values["W"]) + 0.15) * (float(values["L"]) + 0.15)
-    assert capacitance == pytest.approx(2003.4e-15, rel=1e-4)
+    assert capacitance == pytest.approx(2003.4e-15, rel=1e-4, abs=0)
     assert 1.98e-12 <= capacitance <= 2.05e-12
     assert found["XCs"]["nets"] == ["vout", "vss"]
     assert values["mult"] == "1"
 
 
 def test_boost_capacitor_by_hand():
-    # 2 fF/um2 on 22.15 um squared is 981.2 fF
+    # 2 fF/um2 on 25.15 um squared is 1265.0 fF
     found = elements(CELL.read_text())
     values = found["XCb"]["values"]
     capacitance = 2e-15 * (float(values["W"]) + 0.15) * (float(values["L"]) + 0.15)
-    assert capacitance == pytest.approx(981.2e-15, rel=1e-3)
+    assert capacitance == pytest.approx(1265.0e-15, rel=1e-3, abs=0)
     assert found["XCb"]["nets"] == ["t", "b"]
     assert values["mult"] == "1"
 
@@ -279,7 +279,7 @@ def test_wiring_adds_exactly_its_capacitors(tmp_path):
 
     # 11.7 fF is 1.17e-14 F, 32.3 fF is 3.23e-14 F and 17.8 fF is 1.78e-14 F
     assert lines[len(plain):] == ["Cwire1 g vss 1.17e-14", "Cwire2 t b 3.23e-14", "Cwire3 mtg vdd 1.78e-14"]
-    assert float(lines[len(plain)].split()[-1]) == pytest.approx(11.7e-15, rel=1e-9)
+    assert float(lines[len(plain)].split()[-1]) == pytest.approx(11.7e-15, rel=1e-9, abs=0)
     every = text.splitlines()
     assert every[every.index("Cwire1 g vss 1.17e-14") - 1].startswith("* lumped wiring capacitance from hand-written test values")
 
@@ -299,18 +299,18 @@ BAD_WIRING = [
     ("wiring_no_source.json", "'source'"),
     ("wiring_blank_source.json", "'source'"),
     ("wiring_source_line_break.json", "'source'"),
-    ("wiring_short_entry.json", "capacitor 1 must be [net, net, femtofarads]"),
-    ("wiring_long_entry.json", "capacitor 1 must be [net, net, femtofarads]"),
-    ("wiring_number_net.json", "capacitor 1 must be [net, net, femtofarads]"),
-    ("wiring_empty_net.json", "capacitor 1 must be [net, net, femtofarads]"),
-    ("wiring_string_value.json", "capacitor 1 (t to b)"),
-    ("wiring_zero.json", "capacitor 1 (t to b)"),
-    ("wiring_negative.json", "capacitor 1 (t to b)"),
-    ("wiring_nan.json", "capacitor 1 (t to b)"),
-    ("wiring_infinite.json", "capacitor 1 (t to b)"),
-    ("wiring_boolean.json", "capacitor 1 (t to b)"),
-    ("wiring_self.json", "capacitor 1 joins t to itself"),
-    ("wiring_self_case.json", "capacitor 1 joins t to itself"),
+    ("wiring_short_entry.json", "capacitor 2 must be [net, net, femtofarads]"),
+    ("wiring_long_entry.json", "capacitor 2 must be [net, net, femtofarads]"),
+    ("wiring_number_net.json", "capacitor 2 must be [net, net, femtofarads]"),
+    ("wiring_empty_net.json", "capacitor 2 must be [net, net, femtofarads]"),
+    ("wiring_string_value.json", "capacitor 2 (t to b)"),
+    ("wiring_zero.json", "capacitor 2 (t to b)"),
+    ("wiring_negative.json", "capacitor 2 (t to b)"),
+    ("wiring_nan.json", "capacitor 2 (t to b)"),
+    ("wiring_infinite.json", "capacitor 2 (t to b)"),
+    ("wiring_boolean.json", "capacitor 2 (t to b)"),
+    ("wiring_self.json", "capacitor 2 joins t to itself"),
+    ("wiring_self_case.json", "capacitor 2 joins t to itself"),
     ("wiring_unknown_net.json", "'tt'"),
     ("wiring_spaced_net.json", "'t b'"),
 ]
@@ -324,6 +324,20 @@ def test_bad_wiring_fails_and_writes_nothing(case, named, tmp_path, capsys):
     assert message.startswith("netlist: ")
     assert named in message
     assert not output.exists()
+
+
+def test_wiring_without_output_fails_and_leaves_the_cell(tmp_path, capsys, monkeypatch):
+    print("asking for a wiring variant without -o")
+    monkeypatch.chdir(tmp_path)
+    assert netlist.main([str(ROOT / DESIGN), "--wiring", str(CASES / "wiring_good.json")]) == 2
+    assert "--wiring needs -o" in capsys.readouterr().err
+    assert not (tmp_path / "cells").exists()
+
+
+def test_variant_header_says_so(tmp_path):
+    code, output = write_variant(tmp_path, CASES / "wiring_good.json")
+    assert code == 0
+    assert output.read_text().splitlines()[0].startswith("* bsw_fast design variant with lumped wiring: generated by")
 
 
 def test_missing_wiring_file_fails_and_writes_nothing(tmp_path, capsys):

@@ -46,7 +46,7 @@ def test_real_file_si_values():
     spec = load(SPEC)
     assert spec.name == "sky130_100msps"
     assert spec.track_time == pytest.approx(4.5e-9, rel=1e-12)
-    assert spec.sample_cap == pytest.approx(2e-12, rel=1e-12)
+    assert spec.sample_cap == pytest.approx(2e-12, rel=1e-12, abs=0)
     assert spec.source_resistance == pytest.approx(25.0, rel=1e-12)
     assert spec.sample_rate == pytest.approx(100e6, rel=1e-12)
     assert spec.period == pytest.approx(10e-9, rel=1e-12)
