@@ -10,6 +10,7 @@ SUBCOMMANDS = {
     "read": "ottswitchsizer.readers",
     "layout": "ottswitchsizer.layout",
     "fft": "ottswitchsizer.fft",
+    "wiring": "ottswitchsizer.parasitics",
 }
 
 USAGE = "usage: python -m ottswitchsizer {%s} ..." % ",".join(SUBCOMMANDS)

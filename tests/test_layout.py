@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from ottswitchsizer import layout
+from ottswitchsizer import layout, parasitics
 from ottswitchsizer.layout import LayoutError, Rect
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,7 +43,7 @@ def small_script(tmp_path_factory):
 @pytest.fixture(scope="module")
 def small_build(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    return build, layout.make_layout(SMALL, build)
+    return build, layout.make_layout(SMALL, build, budget={"clkb": 1.0, "out": 1000.0})
 
 
 # Netlist
@@ -643,3 +643,30 @@ def test_small_layout_labels_vdd_on_an_end_of_its_spine(small_build):
     layer, label = mag_labels((build / "mag" / "layout_small.mag").read_text())["vdd"]
     assert layer == "metal2"
     assert (label.width, label.height) == (layout.WIDE_SPINE_W, layout.PAD_LONG)
+
+
+# Wiring capacitance of the small case
+
+def test_small_layout_extracts_the_budgeted_nets(small_build, capsys):
+    _, report = small_build
+    assert [net for net, *_ in report["wiring"]] == ["clkb", "out"]
+    for net, total, ground, limit in report["wiring"]:
+        assert total >= ground > 0
+    layout.print_report(report, 1.0)
+    printed = capsys.readouterr().out
+    assert re.search(r"^layout: ground capacitance of clkb: [\d.]+ fF \(budget 1\.00 fF\) over budget$", printed, re.M)
+    assert re.search(r"^layout: ground capacitance of out: [\d.]+ fF \(budget 1000\.00 fF\)$", printed, re.M)
+
+
+def test_small_extraction_names_every_net(small_build):
+    _, report = small_build
+    extraction = parasitics.read(report["extraction"])
+    assert extraction.nets == {"in", "out", "clk", "clkb", "vdd", "vss"}
+
+
+def test_small_extraction_keeps_the_substrate_apart_from_the_island(small_build):
+    # Extracted by hierarchy, the island's body (out) took the substrate capacitance of clk, about 1.8 fF
+    _, report = small_build
+    extraction = parasitics.read(report["extraction"])
+    assert extraction.pairs[("clk", "vss")] > 1e-15
+    assert extraction.pairs.get(("clk", "out"), 0.0) < 0.1e-15
