@@ -5,19 +5,32 @@ SHELL := /bin/bash
 
 PY ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 CELL := bsw_fast
+WIRING ?= designs/$(CELL).wiring.json
+VARIANT ?= cells/$(CELL)_wired.spice
 
-.PHONY: all netlist layout test clean
+.PHONY: all netlist variant layout wiring test clean
 
-all: netlist layout
+all: netlist variant layout
 
 netlist:
 	@echo "== netlist: designs/$(CELL).json -> cells/$(CELL).spice, benches/stress.sp"
 	$(PY) -m ottswitchsizer netlist designs/$(CELL).json
 	$(PY) -m ottswitchsizer stress-deck cells/$(CELL).spice -o benches/stress.sp
 
+# Schematic with the lumped wiring of the latest extraction, for sizing before the layout is drawn
+variant:
+	@echo "== variant: designs/$(CELL).json and $(WIRING) -> $(VARIANT)"
+	$(PY) -m ottswitchsizer netlist designs/$(CELL).json --wiring $(WIRING) -o $(VARIANT)
+
 layout:
 	@echo "== layout: designs/$(CELL).json -> build/mag/$(CELL).mag, build/gds/$(CELL).gds"
 	$(PY) -m ottswitchsizer layout designs/$(CELL).json
+
+# Take the wiring from the layout's own capacitance extraction; run make layout first
+wiring:
+	@echo "== wiring: build/layout/extract/$(CELL).spice -> $(WIRING)"
+	$(PY) -m ottswitchsizer wiring build/layout/extract/$(CELL).spice --schematic cells/$(CELL).spice -o $(WIRING) \
+		--from "the layout of designs/$(CELL).json at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
 
 # Keep both logs, so the pytest summary and the signoff verdict can be shown again
 test:

@@ -168,6 +168,7 @@ def main(argv=None):
     parser.add_argument("extracted", help="extracted SPICE netlist")
     parser.add_argument("--schematic", required=True, help="schematic netlist, for example cells/bsw_fast.spice")
     parser.add_argument("-o", "--output", required=True, help="wiring file to write (JSON)")
+    parser.add_argument("--from", dest="origin", help="what the extraction is of, for example the layout and commit")
     parser.add_argument("--nets", default=",".join(WIRING_NETS),
                         help=f"nets whose capacitors are written (default {','.join(WIRING_NETS)})")
     args = parser.parse_args(argv)
@@ -194,7 +195,11 @@ def main(argv=None):
         return 2
 
     # Write one capacitor a line
-    source = f"{args.extracted} (nets not in {args.schematic} lumped on {LUMP})"
+    origin = f"{args.origin}, " if args.origin else ""
+    source = f"{origin}{args.extracted} (nets not in {args.schematic} lumped on {LUMP})"
+    if not source.isprintable():
+        print(f"wiring: {args.output}: the source must be one printable line", file=sys.stderr)
+        return 2
     rows = ",\n".join(f"  {json.dumps(entry)}" for entry in capacitors)
     left_out = json.dumps({net: round(value, 4) for net, value in dropped.items()})
     output = Path(args.output)

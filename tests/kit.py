@@ -49,7 +49,11 @@ def run_deck(deck, cell, corner_name, folder, data):
     title, rest = Path(deck).read_text().split("\n", 1)
     folder.mkdir(parents=True, exist_ok=True)
     run = folder / Path(deck).name
-    run.write_text(f"{title}\n{header}\n.include {cell}\n{rest}")
+    # Repeat the supply after the deck too, because a later .param of the deck's own would win
+    body = rest.rstrip()
+    if body.lower().endswith(".end"):
+        body = body[:-4].rstrip()
+    run.write_text(f"{title}\n{header}\n.include {cell}\n{body}\n.param vdd={entry['vdd']}\n.end\n")
 
     # Read the kit's models in HSPICE compatibility, as the sign-off runs do; without it the fast models
     # fail their parameter check at 125 C

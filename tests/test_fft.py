@@ -34,7 +34,7 @@ def sine(time, frequency, phase=0.0):
 # the bench clock and a switch that holds exactly the value asked for, on a 50 ps grid
 def dynamic_run(warmup=fft.WARMUP_CYCLES, cycles=fft.SAMPLED_CYCLES, frequency=49e6, hd2=0.0, hd3=0.0,
                 delay=0.5 * NS, slope=0.0, input_tone=0.0, fall_shift=None, gain=1.0, current=None,
-                phase=0.0, fall_middles=False):
+                phase=0.0, fall_middles=False, rise_middles=False):
     count = warmup + cycles + 1
     stop = (10 * (count - 1) + 6) * NS
     rises = (5.5 + 10 * np.arange(count)) * NS
@@ -44,13 +44,14 @@ def dynamic_run(warmup=fft.WARMUP_CYCLES, cycles=fft.SAMPLED_CYCLES, frequency=4
         falls[cycle] += shift
 
     # put a time point on every clock corner, so that the 50 % points are exact, and on request one at
-    # the middle of every falling ramp
+    # the middle of every falling or rising ramp
     corners = np.column_stack([rises, rises + RAMP, falls, falls + RAMP]).ravel()
     levels = np.tile([0.0, VDD, VDD, 0.0], count)
     points = [np.arange(0, stop + STEP / 2, STEP), corners[corners <= stop]]
-    if fall_middles:
-        middles = falls + RAMP / 2
-        points.append(middles[middles <= stop])
+    for wanted, edges in ((fall_middles, falls), (rise_middles, rises)):
+        if wanted:
+            middles = edges + RAMP / 2
+            points.append(middles[middles <= stop])
     time = np.unique(np.round(np.concatenate(points), 16))
     clk = np.interp(time, np.concatenate(([0.0], corners)), np.concatenate(([0.0], levels)))
 
@@ -206,6 +207,25 @@ def test_sample_written_at_the_middle_of_every_falling_clk_ramp(tmp_path, capsys
     assert found["hd3_db"] == pytest.approx(hd3, abs=0.1)
     assert found["sfdr_db"] == pytest.approx(-hd2, abs=0.1)
     assert found["idd_ua"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_sample_written_at_the_middle_of_every_rising_clk_ramp(tmp_path, capsys):
+    reports = {}
+    for middles in (False, True):
+        folder = tmp_path / ("middles" if middles else "plain")
+        folder.mkdir()
+        code, found, captured = read_run(folder, capsys, dynamic_run(hd2=10 ** (-60 / 20), rise_middles=middles))
+        assert code == 0, captured.err
+        reports[middles] = captured.out.splitlines()
+    print(f"record with a point at vdd/2 on every rising clk ramp: {reports[True][0]}")
+
+    # check that the written file keeps those points at exactly vdd/2 on a rising ramp
+    waves = fft.read_wrdata(tmp_path / "middles" / "dynamic.dat")
+    points = np.flatnonzero(waves["v(clk)"] == 0.5 * waves["v(vdd)"])
+    assert len(points) == fft.WARMUP_CYCLES + fft.SAMPLED_CYCLES + 1
+    assert np.all(waves["v(clk)"][points - 1] < waves["v(clk)"][points + 1])
+    assert reports[True] == reports[False]
+    assert found["sfdr_db"] == pytest.approx(60.0, abs=0.1)
 
 
 # limits

@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+import csv
+
 import numpy as np
 import pytest
 
@@ -94,3 +96,28 @@ def test_instant_follows_the_drive_and_t_minus_g_stays_within_the_limit(corner, 
     for vin, case in cases.items():
         assert 0 < case["drive"] < case["off"] < INSTANT_NS * 1e-9, f"order at vin {vin} V"
         assert case["top_gate"] <= STRESS_V, f"t - g reaches {case['top_gate']:.3f} V at vin {vin} V"
+
+
+# sizing record of the hold entry
+
+FIXTURES = ROOT / "tests" / "fixtures" / "hold_entry"
+
+
+def read_table(path):
+
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+def test_every_sizing_step_has_its_parent_and_its_figures():
+    steps = read_table(FIXTURES / "steps.csv")
+    figures = read_table(FIXTURES / "figures.csv")
+    print(f"checking {len(steps)} sizing steps against {len(figures)} rows of figures")
+    names = [step["variant"] for step in steps]
+    assert len(set(names)) == len(names)
+    for step in steps:
+        assert step["parent"] in ("", *names), step["variant"]
+        assert step["wiring"] == "none" or (FIXTURES / f"wiring_{step['wiring']}.json").is_file(), step["variant"]
+        rows = [row for row in figures if row["variant"] == step["variant"]]
+        assert rows, f"no figures for {step['variant']}"
+        assert all(row["sfdr_db"] or row["hold_delay_ns"] for row in rows), step["variant"]
