@@ -71,6 +71,14 @@ def test_committed_netlist_matches_design_record(tmp_path, monkeypatch):
     assert output.read_bytes() == CELL.read_bytes(), "cells/bsw_fast.spice is stale, run make netlist"
 
 
+def test_committed_variant_matches_record_and_wiring(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    output = tmp_path / "bsw_fast_wired.spice"
+    assert netlist.main([DESIGN, "--wiring", "designs/bsw_fast.wiring.json", "-o", str(output)]) == 0
+    committed = ROOT / "cells" / "bsw_fast_wired.spice"
+    assert output.read_bytes() == committed.read_bytes(), "cells/bsw_fast_wired.spice is stale, run make variant"
+
+
 def test_header_does_not_depend_on_working_folder(tmp_path, monkeypatch):
     output = tmp_path / "bsw_fast.spice"
     monkeypatch.chdir(ROOT / "designs")
