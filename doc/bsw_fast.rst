@@ -1,7 +1,7 @@
 bsw_fast, the fast-charge bootstrapped switch
 =============================================
 
-bsw_fast samples a 0.4 V to 1.4 V input onto its own 2 pF capacitor at 100 MS/s. Its gate is bootstrapped to the input plus about vdd, and two fast-charge paths lift g and gi to about vdd minus Vt before the boost capacitor connects, following "Design of a 625 MS/s, 12-bit two-channel time-interleaved ADC", Section 2. The schematic is cells/bsw_fast.spice, written by `make netlist` from designs/bsw_fast.json through ottswitchsizer/templates/bsw_fast.spice.j2.
+bsw_fast samples a 0.4 V to 1.4 V input onto its own 2 pF capacitor at 100 MS/s. Its gate is bootstrapped to the input plus about vdd, and two fast-charge paths lift g and gi to about vdd minus Vt before the boost capacitor connects, following "Design of a 625 MS/s, 12-bit two-channel time-interleaved ADC", Section 2. Ms is turned off by one clock edge that pulls g to vss through a cascoded stack, so the sampling instant does not move with the input. The schematic is cells/bsw_fast.spice, written by `make netlist` from designs/bsw_fast.json through ottswitchsizer/templates/bsw_fast.spice.j2.
 
 Ports
 -----
@@ -41,92 +41,163 @@ You can probe these from a testbench as v(xdut.NAME).
 
    * - net
      - meaning
-   * - g
-     - gate of Ms, vin plus Vb in track
-   * - gi
-     - gate of Mi, pre-driven to vdd minus Vt, then lifted with g
+   * - g, gi
+     - gates of Ms and Mi, vin plus Vb in track
    * - t, b
      - top and bottom plate of Cb
    * - mtg
-     - gate of Mt (and of M9, Mgb, Mgib): b in track, t in hold
-   * - trk, trkb
-     - track phase from the clock gate
-   * - hb
-     - hold phase for Mb and Md: rises one delay line after trk falls, falls as soon as trk rises
+     - gate of Mt and M9: b in track, vdd and then t in hold
+   * - trkb, trk, hd
+     - the clock gate's phase and its buffers: trkb and hd are high in hold, trk in track
+   * - mtk
+     - clock of the Mt gate, high in track: falls one gate before hd rises and rises one gate after hd falls
    * - yg, ygi
-     - fast-charge and pre-drive nodes: pulled up while trkb is low, held by keepers through the delay line, pulled down after it
-   * - k
-     - drive of the kick capacitor C1, the inverse of trk
+     - the nodes between the cascodes Mp and Mpi and their drivers: vdd in track, vss in hold
 
 Operation
 ---------
 
-In track, Mi connects b to vin, Mt passes t to g, and M9 lifts gi with g, so Ms sees Vb between gate and source whatever the input. Mt's gate follows b through Mtc (gate gi) and the pair Mtv and Mtn, so the shift of the plan's level shifter is zero.
+In track, Mi connects b to vin, Mt passes t to g and M9 lifts gi with g, so Ms and Mi see Vb between gate and source whatever the input. Mt's gate is held at b through Mtv and Mtn, so the shift of the reference's level shifter is zero.
 
-Hold entry runs in three steps, set by the block's own phases:
+Hold entry is set by one edge. When clk falls, trkb rises, and one gate later trk and mtk fall. One gate after that hd rises, and it drives three devices at once: Md pulls g towards vss through the cascode Mp (gate on vdd), Mdi pulls gi through Mpi, and Mb pulls b to vss. The stack is in saturation while g falls, so g falls from vin plus Vb to vin plus Vt in a time that hardly depends on the input, and Ms turns off at that moment. With DC inputs, hd crosses 50 % 113 ps to 135 ps after the falling clk and g minus vin falls through 0.5 V 23 ps to 32 ps later, at every input and at all seven corners of tests/test_hold_entry.py. No kick capacitor, no latch supplied from t and b, and no delay line takes part.
 
-1. trk falls. Mtn opens at once, and k rises one gate later. C1 kicks mtg up towards t, which turns Mt and M9 off and turns Mgb and Mgib on.
-2. Mgb and Mgib pull g and gi down to b, which stops by itself at b, so Ms and Mi are off while b still sits at vin. As g falls below t, Mtp turns on and holds mtg at t. The fast-charge drivers (M7, M11) stop pulling up as soon as trkb rises, and weak keepers hold yg and ygi at vdd until the delay line has run, so the drivers neither fight this step nor float.
-3. hb rises after the three-stage delay line. Mb pulls b to vss, and g and gi follow b through Mgb and Mgib, so t minus g never exceeds Vb. Md and the pull-downs of yg and ygi (M7n, M12n, enabled by the delay line) then take g and gi the rest of the way to vss, and Mc recharges Cb from vdd for the remainder of the hold phase.
+The fall of mtk lets go of Mtn and turns on Mtu, which lifts mtg towards vdd. Once g is low, Mtp (gate g) holds mtg at t. Mt stays on while t is above vdd plus abs(Vtp), so at high inputs the stack draws some charge from t as well. b falls with g, because Mb is on the same drive as Md, so t falls with b and t minus g stays within 1.93 V at the 1.98 V corners. Mc (gate g) then recharges Cb from vdd for the rest of the hold phase.
 
-The delay line is made of short inverters loaded by MOS capacitors rather than long-channel inverters. Long channels gave a large Miller overshoot on their outputs (see "Rail overshoot of bsw_fast").
-
-At the start of track, trkb falls one gate after clk, which turns the pull-downs of yg and ygi off and their pull-ups on at once, so M7 and M11 pre-charge g and gi through M8 and M10 (gates on vdd). One gate later trk rises: hb falls and releases b, and Mtn with the falling k pulls mtg down so that Mt connects t to g.
+At the start of track the order is reversed. When clk rises, trkb falls, trk rises and hd falls: Md, Mdi and Mb let go, and M7 and M11 lift yg and ygi to vdd, so that g and gi are pre-charged through Mp and Mpi to about vdd minus Vt. One gate later mtk rises: Mtu lets go and Mtn pulls mtg to b, which is still near vss, so Mt connects t to the pre-charged g at once. t dips by less than when Mt meets an uncharged g (vdd minus t stays within 0.2 V on the schematic).
 
 Clock gate
 ----------
 
-The clock gate is a latch that is transparent while clk is low and is cleared at once while en is low (its output NAND takes en directly). trk is clk AND the latch, so a track phase can only begin at a rising clk edge after en has been seen high in a clk-low phase, and it ends at once when en falls, even with clk stopped high. In power-down the block sits in hold, and Cb stays charged through Mc, so the first track phase after enable is fully boosted.
+The clock gate is a latch that is transparent while clk is low and is cleared at once while en is low (its output NAND takes en directly). trkb is the NAND of clk and the latch, so a track phase can only begin at a rising clk edge after en has been seen high in a clk-low phase, and it ends at once when en falls, even with clk stopped high. In power-down the block sits in hold, and Cb stays charged through Mc, so the first track phase after enable is fully boosted.
 
 Devices
 -------
 
-Names in brackets are those of Fig. 4 of the reference.
+Names in brackets are those of Fig. 4 of the reference. Sizes are in designs/bsw_fast.json.
 
 .. list-table::
    :header-rows: 1
 
    * - device
-     - kind
-     - role
+     - kind, size
+     - role and reason for the size
    * - Ms [M1]
-     - nfet_01v8 in deep n-well, body b
-     - sampling device
-   * - Cs, Cb [Cboost]
-     - cap_mim_m3_1
-     - sampling and boost capacitors
+     - nfet_01v8 in deep n-well, body b, 28 um
+     - sampling device; at 28 um the on-resistance is low enough that the Vb term of HD2 (below) fits the budget, and a rising full-scale step keeps Ms below 1.98 V at tt (1.917 V with 24 um against 1.988 V with 20 um, both with Cb of 22 um)
+   * - Cs
+     - cap_mim_m3_1, 31.5 um square
+     - sampling capacitor, 2 pF
+   * - Cb [Cboost]
+     - cap_mim_m3_1, 25 um square
+     - boost capacitor, 1.27 pF; large against Cg, so that the vin terms of Vb stay small
    * - Mi [M2]
-     - nfet_01v8, body b
-     - connects b to vin in track
-   * - Mt [M5], M9, Mtp
-     - pfet_01v8 in the n-well on t
-     - pass t to g and g to gi in track; Mtp holds mtg at t in hold
+     - nfet_01v8, body b, 12 um
+     - connects b to vin in track; sets how fast b follows the input at the start of track
+   * - Mt [M5], M9
+     - pfet_01v8 in the n-well on t, 12 um and 4 um
+     - pass t to g and g to gi in track
    * - Mc
-     - pfet_01v8 in the n-well on t, gate g
+     - pfet_01v8 in the n-well on t, gate g, 4 um
      - recharges Cb in hold
-   * - Mgb, Mgib
-     - nfet_01v8, body b, gate mtg
-     - pull g and gi to b at hold entry
-   * - Mb; Mp and Md
-     - nfet_01v8
-     - ground b; discharge g, Mp with gate on vdd
-   * - M7 [M7], M7k, M8 [M8]
-     - driver with keeper, and nfet with gate on vdd
-     - fast charge of g
-   * - M11, M11k, M12 [M11, M12], M10 [M10]
-     - driver with keeper, and nfet with gate on vdd
-     - pre-drive of gi
-   * - C1, Mkp, Mkn [C1, M14, M15]
-     - cap_mim_m3_1 and its driver
-     - kicks mtg up at hold entry
-   * - Mtc, Mtv, Mtn [M13]
-     - nfet_01v8, body b
-     - pull mtg to b in track; Mtv (gate vdd) shields Mtn when mtg rises
-   * - latch, trk, delay line, hb
-     - kit nfets and pfets
-     - clock gate and phases, drawn at transistor level
+   * - Mp, Md [M8, M7]
+     - nfet_01v8, 24 um each
+     - the stack that sets the sampling instant, cascode Mp with its gate on vdd; the plan found that a much wider stack loses SFDR to its drain capacitance on g
+   * - M7 [M7]
+     - pfet_01v8, 8 um
+     - lifts yg in track, so that Mp pre-charges g (fast charge)
+   * - Mpi, Mdi, M11 [M10, M12, M11]
+     - nfet_01v8, pfet_01v8, 4 um, 4 um, 3 um
+     - the same for gi
+   * - Mb
+     - nfet_01v8, 4 um
+     - grounds b from the same drive as Md; a stronger Mb raised the slope of the instant (step v4b), most likely because b then pulls g down through Cb and Mt at high inputs
+   * - Mtv, Mtn [M13]
+     - nfet_01v8, body b, 8 um each
+     - pull mtg to b in track, Mtv (gate vdd) shields Mtn from mtg in hold
+   * - Mtu
+     - pfet_01v8 in the n-well on t, gate mtk, 4 um
+     - lifts mtg to vdd at hold entry
+   * - Mtp
+     - pfet_01v8 in the n-well on t, gate g, 1 um
+     - holds mtg at t once g is low
+   * - hd driver
+     - 32 um pfet, 16 um nfet, after a NAND of 6 um and an inverter of 12 um and 6 um
+     - drives Md, Mdi, Mb, M7, M11 and the NOR (about 55 um of gate)
+   * - mtk NOR
+     - 8 um pfets, 4 um nfets
+     - drives Mtu and Mtn
+   * - latch
+     - 0.84 um pfets, 0.42 um nfets
+     - the clock gate
+
+HD2 budget
+----------
+
+The sampling switch's second harmonic has two terms that add in phase, both equivalent to a sampling instant that moves by k per volt of input:
+
+.. math::
+
+   \frac{HD_2}{\text{fundamental}} \approx \frac{A\,\omega}{2}\left(k + \frac{C_s\,R_{on}}{V_{ov}}\,\alpha\right),
+   \qquad \alpha = \frac{C_{gnd} + C_{pre}}{C_b + C_g}
+
+k is the slope of the instant itself (the step bench's hold_slope). The second term comes from Vb: α is the fall of Vb per volt of input, from the charge-conservation equation of the plan ("ottswitchsizer architecture", section Operation), Cgnd counts every capacitance from g or t to a fixed node (the junctions and gate overlaps of the devices on g and t, the n-well of t, and the wiring), and Cpre is the part of Cg that the fast charge has pre-charged. A change of Vb by α per volt changes Ron by Ron α / Vov per volt, and the time constant Cs Ron by Cs Ron α / Vov. For the plan's 66 dB margin on SFDR, with A = 0.5 V at 49 MHz, the sum must stay below 6.5 ps/V. HD2 also has a smaller part in quadrature, which the fit does not see, and the table takes it from the schematic run.
+
+The budget is set at ss, 1.62 V, 125 C, where Ron is highest. The figures come from `signoff sim signoff/bsw_fast.toml step dynamic --schematic` and from the same runs on variants with lumped capacitors from g or t to vss (`make variant WIRING=tests/cases/budget_g10.json VARIANT=build/variant/budget_g10.spice`, then `signoff sim signoff/bsw_fast_wired.toml step dynamic --schematic --corner ss_1v62_125 -D variant=build/variant/budget_g10.spice`, and the same for 20 fF and for t), on commit 0193a0a.
+
+.. list-table:: HD2 budget at ss_1v62_125
+   :header-rows: 1
+
+   * - term
+     - where it comes from
+     - ps/V
+   * - instant slope k
+     - hold slope of the step bench on the schematic
+     - 2.14
+   * - Vb term of the devices, with Cpre
+     - fitted slope of the dynamic bench on the schematic (2.70 ps/V) less k
+     - 0.56
+   * - quadrature part
+     - SFDR on the schematic (72.2 dB) against the fitted slope, as an equivalent slope
+     - 1.7
+   * - wiring of g to ground, 12 fF
+     - 0.079 ps/V per fF, from the variants with 10 fF and 20 fF on g
+     - 0.95
+   * - wiring of t to ground, 20 fF
+     - 0.056 ps/V per fF, from the variants with 10 fF and 20 fF on t
+     - 1.12
+   * - all in-phase terms within the budget
+     - 2.14 + 0.56 + 0.95 + 1.12, with the quadrature part added as a root sum of squares
+     - 5.1
+   * - limit for 66 dBc
+     - k A omega / 2
+     - 6.5
+
+The 1.5 ps/V that remain are for the wiring of the other nets and for the wiring resistance, which the extracted layout shows (its fitted slope at ss_1v62_125 is listed in "bsw_fast results"). One fF on the island moves α by 1 / (Cb + Cg), about 0.71e-3, so the measured 0.079 ps/V per fF on g corresponds to Cs Ron / Vov of about 111 ps/V, or Ron of about 52 ohm at Vov of 0.93 V. Cb, Ms and the stack were sized against this budget, in the steps listed in tests/fixtures/hold_entry/steps.csv:
+
+- Cb from 18.5 um to 25 um, which cut the fall of Vb between the ends of the input range at ss_1v62_125 from 67 mV (step v2) to 49 mV (step v9c), both with wiring;
+- Mp and Md from 16 um to 24 um, which lowered the step slope at ss_1v62_125 from 5.7 ps/V to 3.7 ps/V, while Mb went from 8 um to 4 um, which lowered it further;
+- Ms from 20 um to 28 um, which lowered Ron and with it the Vb term.
+
+Wiring budget
+-------------
+
+The budget sets the ground capacitance of g at 12 fF and that of t at 20 fF. t's figure includes the n-well of Mt, M9, Mc, Mtu and Mtp, which sits on t. designs/bsw_fast.json holds both as wiring_budget_ff, and `make layout` extracts the capacitance of the layout it has drawn and prints each budgeted net beside its budget, for example::
+
+    layout: ground capacitance of g: 8.86 fF (budget 12.00 fF)
+    layout: ground capacitance of t: 17.02 fF (budget 20.00 fF)
+
+A net over its budget is marked "over budget" but does not stop the command, because the sign-off benches judge its effect. In the present floorplan g does not run far, so no plate tied to b is drawn under it. A floorplan that puts g over its budget should run g over such a plate, which turns its ground capacitance into capacitance to b.
+
+Sizing with the wiring
+----------------------
+
+You size the block on a variant of the schematic that carries the wiring of the latest extraction as lumped capacitors. `make wiring` reads the layout's own extraction (build/layout/extract/bsw_fast.spice, written by `make layout`) and writes designs/bsw_fast.wiring.json, with every capacitor of g, gi, t, b and mtg. `make variant` adds them to the schematic as cells/bsw_fast_wired.spice, and
+
+    signoff sim signoff/bsw_fast_wired.toml step dynamic stress --schematic --samples 0
+
+runs the benches on it. The sizing steps of the hold entry, each with its parent, its change, the wiring it carried and its figures at four or all 13 corners, are in tests/fixtures/hold_entry/steps.csv and figures.csv. The steps before the first layout carried the wiring of the block before this hold entry (wiring_9d8680a.json there), and later steps the wiring of each new layout.
 
 Results
 -------
 
-The figures of the step, stress and dynamic benches over the 13 corners are in "bsw_fast results", with the run that made them. Every row that is not met is listed in signoff/pending. The hold entry described above moves the sampling instant with the input (about -25 ps/V at tt on the schematic, in tests/test_sampling_instant.py), which limits SFDR. "Hold entry of bsw_fast" records three attempts to fix it.
+The figures of the step, stress and dynamic benches over the 13 corners, on the schematic, on the wiring variant and after extraction, are in "bsw_fast results", with the run that made them. Every row that is not met is listed in signoff/pending. "Hold entry of bsw_fast" records the earlier hold entries and why they were replaced.

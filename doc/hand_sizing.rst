@@ -1,7 +1,7 @@
 First sizing of bsw_fast
 ========================
 
-The first sizing in designs/bsw_fast.json comes from the short hand calculation below. The optimiser will replace it, so you should read it as a starting point with its reasons, not as an optimum. It follows "ottswitchsizer architecture", sections Specification and Operation, and the budget table of section CI and budgets.
+The first sizing of bsw_fast came from the short hand calculation below. It follows "ottswitchsizer architecture", sections Specification and Operation, and the budget table of section CI and budgets. The hold entry that replaced the first cut's was sized on a schematic that carries the wiring of the latest extraction ("bsw_fast, the fast-charge bootstrapped switch", section HD2 budget), so designs/bsw_fast.json no longer holds all of these sizes. The reasoning on settling and on Vb still applies, and the optimiser will replace both sizings.
 
 Settling against on-resistance
 ------------------------------
@@ -46,10 +46,12 @@ The schematic figures come from the run `signoff sim signoff/bsw_fast.toml step 
 The Vshift bound
 ----------------
 
-Mt sees Vb plus Vshift between its gate and source in track. At ff, 1.98 V and vin 0.4 V, Vb reaches about 1.88 V with the pre-charge term (design review DR4), and the optimiser's margin on the boosted terms is 1.90 V, so Vshift may be at most 0.02 V. The first cut therefore takes Vshift as zero: Mt's gate is pulled to b itself in track, through Mtc (gate gi) and the pair Mtv and Mtn. The speed-up of bsw_fast then comes from its two fast-charge paths alone, as the plan allows.
+Mt sees Vb plus Vshift between its gate and source in track. At ff, 1.98 V and vin 0.4 V, Vb reaches about 1.88 V with the pre-charge term (design review DR4), and the optimiser's margin on the boosted terms is 1.90 V, so Vshift may be at most 0.02 V. The first cut therefore took Vshift as zero, and the present block does too: Mt's gate is pulled to b itself in track, through the pair Mtv and Mtn. The speed-up of bsw_fast then comes from its two fast-charge paths alone, as the plan allows.
 
 Other devices
 -------------
+
+The first cut drew the devices below. The block guide gives the present ones.
 
 .. list-table::
    :header-rows: 1

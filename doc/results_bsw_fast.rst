@@ -1,7 +1,7 @@
 bsw_fast results
 ================
 
-These are the figures of the step, stress and dynamic benches on the extracted layout of bsw_fast (RC parasitics), at the 13 corners of the specification and over 20 mismatch samples at tt. They come from one run of `signoff run signoff/bsw_fast.toml` on commit 3176403, whose verdict was FAIL before signoff/pending was narrowed to the rows listed there. The slow corners use the high resistor and capacitor models and the fast corners the low ones. Where a figure is printed more than once in a run (both step directions, both input levels), the table gives the worst.
+These are the figures of the step, stress and dynamic benches of bsw_fast at the 13 corners of the specification, after extraction (RC parasitics) and over 20 mismatch samples at tt, on the schematic, and on the schematic with the wiring of the latest extraction. The extracted figures come from one run of `signoff run signoff/bsw_fast.toml` on commit 0193a0a, whose verdict was SIGNOFF OPEN with the rows of signoff/pending. The slow corners use the high resistor and capacitor models and the fast corners the low ones. Where a figure is printed more than once in a run (both step directions, both input levels), the table gives the worst.
 
 Layout
 ------
@@ -18,12 +18,14 @@ Layout
    * - extraction
      - RC, written for every run
    * - area
-     - 3746.9 um2 (60.6 um by 61.8 um)
+     - 3090.1 um2 (62.0 um by 49.8 um)
+   * - ground capacitance of g and t (`make layout`)
+     - 8.86 fF and 17.02 fF, against budgets of 12 fF and 20 fF
 
-Step and stress rows
---------------------
+Step and stress rows after extraction
+-------------------------------------
 
-Settling is in %, boost time in ns, and the rest in V. The limits are the specification's, and the last four columns are the project's own rows from the design review.
+Settling is in %, boost time in ns, and the rest in V. The limits are the specification's, and the last four columns are the project's own rows.
 
 .. list-table::
    :header-rows: 1
@@ -38,127 +40,127 @@ Settling is in %, boost time in ns, and the rest in V. The limits are the specif
      - vdd minus t (0.3)
      - g after disable (0.1)
    * - tt
-     - 0.00275
-     - 0.7246
-     - 1.9890
-     - 2.0785
-     - 1.8403
-     - 1.8309
-     - 0.3581
+     - 0.0360
+     - 0.664
+     - 2.0253
+     - 1.9900
+     - 1.8549
+     - 1.8569
+     - 0.1541
      - 0.0000
    * - tt_1v62_m40
-     - 0.00279
-     - 0.9091
-     - 1.7895
-     - 1.8520
-     - 1.6580
-     - 1.6576
-     - 0.2393
+     - 0.0330
+     - 0.864
+     - 1.8635
+     - 1.7971
+     - 1.6980
+     - 1.6887
+     - 0.1532
      - 0.0000
    * - tt_1v62_125
-     - 0.00268
-     - 0.9231
-     - 1.7941
-     - 1.8711
-     - 1.6535
-     - 1.6456
-     - 0.3325
+     - 0.0297
+     - 0.797
+     - 1.8472
+     - 1.8082
+     - 1.6624
+     - 1.6874
+     - 0.1695
      - 0.0001
    * - tt_1v98_m40
-     - 0.00324
-     - 0.5851
-     - 2.1827
-     - 2.2800
-     - 2.0245
-     - 2.0141
-     - 0.4209
+     - 0.0419
+     - 0.556
+     - 2.2085
+     - 2.1744
+     - 2.0412
+     - 2.0369
+     - 0.1438
      - 0.0000
    * - tt_1v98_125
-     - 0.00209
-     - 0.6520
-     - 2.1906
-     - 2.2739
-     - 2.0204
-     - 2.0102
-     - 0.4558
-     - 0.0001
+     - 0.0372
+     - 0.572
+     - 2.2023
+     - 2.1798
+     - 2.0190
+     - 2.0422
+     - 0.1632
+     - 0.0000
    * - ss_1v62_m40
-     - 0.00282
-     - 1.0588
-     - 1.7938
-     - 1.9368
-     - 1.7038
-     - 1.9368
-     - 0.2375
+     - 0.0309
+     - 1.010
+     - 1.8897
+     - 1.8063
+     - 1.7065
+     - 1.6948
+     - 0.1629
      - 0.0000
    * - ss_1v62_125
-     - 0.00491
-     - 1.0588
-     - 1.7985
-     - 1.9082
-     - 1.6851
-     - 1.6656
-     - 0.2770
+     - 0.0278
+     - 0.914
+     - 1.8850
+     - 1.8117
+     - 1.6691
+     - 1.6907
+     - 0.1793
      - 0.0000
    * - ss_1v98_m40
-     - 0.00324
-     - 0.6572
-     - 2.1880
-     - 2.3060
-     - 2.0249
-     - 2.0141
-     - 0.3192
-     - 0.0000
+     - 0.0398
+     - 0.624
+     - 2.2494
+     - 2.1746
+     - 2.0498
+     - 2.0441
+     - 0.1509
+     - 0.0001
    * - ss_1v98_125
-     - 0.00246
-     - 0.7345
-     - 2.1965
-     - 2.3250
-     - 2.0226
-     - 2.0119
-     - 0.3704
+     - 0.0352
+     - 0.642
+     - 2.2470
+     - 2.1837
+     - 2.0251
+     - 2.0450
+     - 0.1724
      - 0.0000
    * - ff_1v62_m40
-     - 0.00291
-     - 0.7887
-     - 1.7854
-     - 1.8410
-     - 1.6597
-     - 1.6708
-     - 0.3021
+     - 0.0356
+     - 0.735
+     - 1.8251
+     - 1.7992
+     - 1.6805
+     - 1.6773
+     - 0.1414
      - 0.0000
    * - ff_1v62_125
-     - 0.00253
-     - 0.8122
-     - 1.7894
-     - 1.8347
-     - 1.6516
-     - 1.6435
-     - 0.3951
-     - 0.0004
+     - 0.0320
+     - 0.703
+     - 1.8120
+     - 1.8066
+     - 1.6536
+     - 1.6844
+     - 0.1603
+     - 0.0002
    * - ff_1v98_m40
-     - 0.00293
-     - 0.5253
-     - 2.1780
-     - 2.2488
-     - 2.0234
-     - 2.0185
-     - 0.4820
+     - 0.0444
+     - 0.491
+     - 2.1975
+     - 2.1764
+     - 2.0273
+     - 2.0285
+     - 0.1663
      - 0.0000
    * - ff_1v98_125
-     - 0.00192
-     - 0.5837
-     - 2.1845
-     - 2.2239
-     - 2.0168
-     - 2.0071
-     - 0.5297
-     - 0.0008
+     - 0.0396
+     - 0.516
+     - 2.1958
+     - 2.1763
+     - 2.0122
+     - 2.0395
+     - 0.1950
+     - 0.0005
 
-Over 20 mismatch samples at tt, settling stays between 0.00262 % and 0.00281 %, and the boost time lies between 0.527 ns and 0.734 ns, with 20 of its 58 values over 0.6 ns.
+Over 20 mismatch samples at tt, settling stays between 0.0357 % and 0.0362 %, the boost time lies between 0.551 ns and 0.667 ns, with 20 of its 60 values over 0.6 ns, the hold delay between 0.267 ns and 0.274 ns, and the hold slope between -3.74 ps/V and -3.55 ps/V.
 
-Dynamic bench and sampling instant
-----------------------------------
+Dynamic bench and sampling instant after extraction
+---------------------------------------------------
 
 SFDR, HD2 and HD3 are in dB (dBc for the harmonics) at 49 MHz, the fitted slope is the shift of the sampling instant per volt of input fitted to the 100 sine samples (ps/V), and the supply current is in uA. The hold delay (ns) and the hold slope (ps/V) come from the step bench, and their limits are the project's own. The slope column gives the signed value, delay at 1.4 V minus delay at 0.4 V, and the row judges its magnitude.
 
@@ -170,124 +172,366 @@ SFDR, HD2 and HD3 are in dB (dBc for the harmonics) at 49 MHz, the fitted slope 
      - HD2
      - HD3
      - fitted slope
-     - supply current (500)
      - hold delay (0.5)
      - hold slope (6.5)
+     - supply current (500)
    * - tt
-     - 53.28
-     - -53.28
-     - -71.31
-     - -28.5
-     - 100.1
-     - 0.9311
-     - -54.0
+     - 71.45
+     - -71.45
+     - -82.67
+     - -3.48
+     - 0.273
+     - -3.67
+     - 114.3
    * - tt_1v62_m40
-     - 55.60
-     - -55.60
-     - -95.27
-     - -21.6
-     - 85.3
-     - 1.1027
-     - -41.0
+     - 70.72
+     - -70.72
+     - -90.04
+     - -3.77
+     - 0.331
+     - -3.23
+     - 98.3
    * - tt_1v62_125
-     - 49.89
-     - -49.89
-     - -64.41
-     - -42.5
-     - 93.5
-     - 1.0874
-     - -75.3
+     - 66.30
+     - -66.30
+     - -82.60
+     - -6.29
+     - 0.313
+     - -4.23
+     - 107.2
    * - tt_1v98_m40
-     - 56.32
-     - -56.32
-     - -76.51
-     - -19.8
-     - 109.3
-     - 0.8096
-     - -44.0
+     - 68.69
+     - -68.69
+     - -71.10
+     - -2.55
+     - 0.238
+     - -3.52
+     - 123.7
    * - tt_1v98_125
-     - 51.08
-     - -51.08
-     - -68.67
-     - -36.3
-     - 122.0
-     - 0.8776
-     - -77.2
+     - 66.35
+     - -66.35
+     - -72.77
+     - -3.59
+     - 0.248
+     - -4.88
+     - 135.7
    * - ss_1v62_m40
-     - 55.64
-     - -55.64
-     - -82.32
-     - -20.8
-     - 84.2
-     - 1.3215
-     - -36.6
+     - 71.56
+     - -71.56
+     - -91.30
+     - -3.40
+     - 0.382
+     - -3.04
+     - 98.5
    * - ss_1v62_125
-     - 43.44
-     - -43.44
-     - -52.55
-     - -82.8
-     - 89.6
-     - 1.2685
-     - -88.0
+     - 66.12
+     - -66.12
+     - -81.72
+     - -6.28
+     - 0.353
+     - -4.04
+     - 106.3
    * - ss_1v98_m40
-     - 52.68
-     - -52.68
-     - -68.31
-     - -30.7
-     - 106.5
-     - 0.9254
-     - -47.0
+     - 67.81
+     - -67.81
+     - -73.12
+     - -2.68
+     - 0.265
+     - -3.42
+     - 123.6
    * - ss_1v98_125
-     - 46.15
-     - -46.15
-     - -59.95
-     - -64.5
-     - 116.2
-     - 1.0053
-     - -102.3
+     - 69.46
+     - -69.46
+     - -73.75
+     - -3.86
+     - 0.275
+     - -4.83
+     - 133.8
    * - ff_1v62_m40
-     - 56.40
-     - -56.40
-     - -87.07
-     - -19.5
-     - 86.9
-     - 0.9479
-     - -41.7
+     - 68.99
+     - -68.99
+     - -80.11
+     - -4.53
+     - 0.287
+     - -3.37
+     - 98.1
    * - ff_1v62_125
-     - 52.61
-     - -52.61
-     - -70.23
-     - -30.2
-     - 99.4
-     - 0.9406
-     - -65.2
+     - 66.19
+     - -66.19
+     - -81.94
+     - -6.37
+     - 0.280
+     - -5.15
+     - 111.0
    * - ff_1v98_m40
-     - 57.35
-     - -57.35
-     - -78.11
-     - -17.1
-     - 113.2
-     - 0.7274
-     - -45.5
+     - 66.77
+     - -66.77
+     - -69.52
+     - -3.52
+     - 0.214
+     - -3.62
+     - 124.0
    * - ff_1v98_125
-     - 52.98
-     - -52.98
-     - -70.84
-     - -28.3
-     - 131.9
-     - 0.7626
-     - -55.7
+     - 65.42
+     - -65.42
+     - -70.56
+     - -4.36
+     - 0.228
+     - -5.58
+     - 143.4
 
-HD2 is the largest spur at every corner. For a sampling instant that moves by k per volt, HD2 over the fundamental is about k A w / 2. With the fitted slope at tt (-28.5 ps/V), A = 0.5 V and 49 MHz this gives -53.2 dBc against -53.28 dBc from the FFT, and at ss_1v62_125 (-82.8 ps/V) it gives -43.9 dBc against -43.44 dBc.
+HD2 is the largest spur at every corner. For a shift of the sampling instant by k per volt, HD2 over the fundamental is about k A w / 2. With the fitted slope at tt (-3.48 ps/V), A = 0.5 V and 49 MHz this gives -71.4 dBc against -71.45 dBc from the FFT, and at ss_1v62_125 (-6.28 ps/V) it gives -66.3 dBc against -66.12 dBc. At ff_1v98_125 it gives -69.5 dBc against -65.42 dBc, so there HD2 has a large part that is not in phase with v times dv/dt. The fitted slope takes the Vb term of the on-resistance as well as the instant ("bsw_fast, the fast-charge bootstrapped switch", section HD2 budget), so it exceeds the step bench's slope where the wiring adds to the Vb term.
 
 What the tables show
 --------------------
 
-Settling, supply current and the power-down case are met at every corner. SFDR is under 60 dB at every corner, because the sampling instant moves with the input: the step bench puts the hold delay at 0.68 ns to 1.32 ns, and both benches find that the switch samples earlier at higher inputs. After extraction the step-bench slope is about twice the fitted one at every corner (for example -54.1 ps/V against -28.5 ps/V at tt), where the schematic gives -25.2 ps/V and -24.1 ps/V at tt. The step bench reads g at one point of the extracted gate net, so for the effect on the samples the fitted slope is the better guide. "Hold entry of bsw_fast" records three attempts to fix the sampling instant and why none was adopted.
+SFDR (65.4 dB worst, at ff_1v98_125), settling, supply current, the hold delay (0.382 ns worst) and its slope (5.58 ps/V worst), the junction row (0.195 V worst) and the power-down case are met at every corner. The stretch row of 72 dB is missed at every corner.
 
-The boost time is met on the schematic (0.498 ns worst) but not after extraction: the wiring capacitance of g, b and the phase nets slows the start of track by up to 0.56 ns at the slow corners. The worst rail-tied stress comes from the logic, the track NAND (gate to source) and the last delay stage, which drives the hold NOR (gate to drain), and it already passes 1.98 V at tt. The boosted devices stay below 1.98 V except at the 1.98 V corners, where they reach 2.025 V. t dips by up to 0.53 V below vdd when Mt connects at the start of track.
+The boost time is met on the schematic (0.547 ns worst) but not after extraction (1.010 ns at ss_1v62_m40): the wiring capacitance and resistance of the phase nets and of b slow the start of track, which is the subject of the layout work that follows. Settling is met with room, but it rises from 0.0014 % on the schematic to 0.044 % after extraction. The wiring variant shows why. With only b's 1.06 fF to clk and 1.06 fF to en added to the schematic (tests/cases/study_b_clock.json), settling at tt is 0.0207 %, and with all of the wiring except b's capacitors to the clock gate and the phases (tests/cases/study_b_apart.json) it is 0.0014 %. en is constant in the step bench, so the falling clk, coupled into b (the body of Ms) before Ms is off, causes it. Both runs are `make variant WIRING=tests/cases/study_b_clock.json VARIANT=build/variant/study_b_clock.spice`, then `signoff sim signoff/bsw_fast_wired.toml step --schematic --samples 0 --corner tt -D variant=build/variant/study_b_clock.spice` (and stress for the next paragraph), on commit 0193a0a.
+
+The rail-tied stress rows are missed at tt after extraction (2.0253 V, XMlatn of the clock gate) and at the six 1.98 V corners. On the wiring variant at tt the clock gate reaches 2.2821 V with b's capacitors to its nodes (fn, qb, ln, nq, 2.1 fF to 2.6 fF each) and 1.9578 V without them (tests/cases/study_b_apart.json), so b's wiring past the clock gate causes the miss at tt. At the 1.98 V corners the logic sits at the supply and overshoots it ("Rail overshoot of bsw_fast"), and the boosted devices reach 2.050 V, because Vb is about 1.85 V there.
 
 Schematic figures
 -----------------
 
-On the schematic, the run `signoff sim signoff/bsw_fast.toml step stress dynamic --schematic --samples 0` on commit 3176403 met settling (0.00078 % worst), boost time (0.498 ns worst, at ss_1v62_125), supply current (74.7 uA worst) and the t_junction row (0.267 V worst) at all 13 corners. SFDR was 45.6 dB at ss_1v62_125 and at most 67.1 dB (ff_1v62_m40), under 60 dB at 12 corners. The hold delay reached 0.591 ns (ss_1v62_m40) and the hold slope lay between 10.2 ps/V and 43.5 ps/V. The stress rows were met at tt and the 1.62 V corners and missed at the six 1.98 V corners (2.160 V and 2.171 V worst, at ss_1v98_m40).
+The run `signoff sim signoff/bsw_fast.toml step dynamic stress --schematic --samples 0` on commit 6480696 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SFDR (60)
+     - HD2
+     - HD3
+     - fitted slope
+     - hold delay (0.5)
+     - hold slope (6.5)
+     - supply current (500)
+   * - tt
+     - 76.33
+     - -77.68
+     - -76.33
+     - -1.35
+     - 0.164
+     - -1.63
+     - 82.8
+   * - tt_1v62_m40
+     - 71.49
+     - -71.49
+     - -81.03
+     - -1.69
+     - 0.197
+     - -1.43
+     - 71.0
+   * - tt_1v62_125
+     - 73.08
+     - -73.08
+     - -83.91
+     - -2.54
+     - 0.194
+     - -2.18
+     - 78.0
+   * - tt_1v98_m40
+     - 73.94
+     - -81.89
+     - -73.94
+     - -0.90
+     - 0.140
+     - -1.38
+     - 89.4
+   * - tt_1v98_125
+     - 74.94
+     - -75.88
+     - -74.94
+     - -1.21
+     - 0.152
+     - -2.19
+     - 98.5
+   * - ss_1v62_m40
+     - 73.33
+     - -73.33
+     - -81.48
+     - -1.60
+     - 0.228
+     - -1.45
+     - 71.0
+   * - ss_1v62_125
+     - 72.25
+     - -72.25
+     - -86.60
+     - -2.70
+     - 0.220
+     - -2.14
+     - 77.3
+   * - ss_1v98_m40
+     - 75.12
+     - -82.35
+     - -75.12
+     - -0.78
+     - 0.156
+     - -1.42
+     - 89.5
+   * - ss_1v98_125
+     - 75.38
+     - -75.38
+     - -78.27
+     - -1.38
+     - 0.169
+     - -2.29
+     - 97.1
+   * - ff_1v62_m40
+     - 69.40
+     - -69.40
+     - -79.93
+     - -1.69
+     - 0.171
+     - -1.47
+     - 70.8
+   * - ff_1v62_125
+     - 72.16
+     - -72.16
+     - -81.48
+     - -2.70
+     - 0.174
+     - -2.54
+     - 81.2
+   * - ff_1v98_m40
+     - 73.39
+     - -82.41
+     - -73.39
+     - -0.98
+     - 0.126
+     - -1.43
+     - 89.3
+   * - ff_1v98_125
+     - 74.99
+     - -76.93
+     - -74.99
+     - -1.47
+     - 0.139
+     - -2.42
+     - 105.3
+
+On the schematic, settling is 0.0014 % worst, the boost time 0.547 ns worst (ss_1v62_m40), vdd minus t 0.198 V worst and g after disable 0.2 mV. The rail-tied stress rows are met at tt (1.9619 V, XMqbn2 of the clock gate) and at the 1.62 V corners (1.789 V worst) and missed at the six 1.98 V corners (2.160 V worst at ss_1v98_m40). The block before this hold entry gave 1.9599 V at tt in the same kind of run. With a step ceiling of 2 ps both netlists give 1.9621 V for the same device, so the 2 mV between them come from the solver's time steps, not from the circuit.
+
+Schematic with the wiring of the latest extraction
+--------------------------------------------------
+
+The run `signoff sim signoff/bsw_fast_wired.toml step dynamic stress --schematic --samples 0` on commit 0193a0a, with the capacitors of designs/bsw_fast.wiring.json on the schematic, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SFDR (60)
+     - HD2
+     - HD3
+     - fitted slope
+     - hold delay (0.5)
+     - hold slope (6.5)
+     - supply current (500)
+   * - tt
+     - 74.59
+     - -74.59
+     - -79.12
+     - -2.37
+     - 0.168
+     - -2.35
+     - 93.7
+   * - tt_1v62_m40
+     - 71.67
+     - -71.67
+     - -83.01
+     - -3.08
+     - 0.200
+     - -2.05
+     - 80.5
+   * - tt_1v62_125
+     - 69.52
+     - -69.52
+     - -85.80
+     - -4.27
+     - 0.198
+     - -3.21
+     - 88.0
+   * - tt_1v98_m40
+     - 77.80
+     - -78.47
+     - -77.80
+     - -1.46
+     - 0.143
+     - -1.89
+     - 101.4
+   * - tt_1v98_125
+     - 73.31
+     - -73.31
+     - -77.24
+     - -2.30
+     - 0.156
+     - -3.06
+     - 111.0
+   * - ss_1v62_m40
+     - 72.19
+     - -72.19
+     - -84.43
+     - -3.07
+     - 0.232
+     - -2.06
+     - 80.5
+   * - ss_1v62_125
+     - 68.87
+     - -68.87
+     - -86.09
+     - -4.55
+     - 0.225
+     - -3.23
+     - 87.3
+   * - ss_1v98_m40
+     - 77.77
+     - -77.77
+     - -78.54
+     - -1.53
+     - 0.159
+     - -1.91
+     - 101.4
+   * - ss_1v98_125
+     - 73.55
+     - -73.55
+     - -78.03
+     - -2.49
+     - 0.174
+     - -3.24
+     - 109.6
+   * - ff_1v62_m40
+     - 71.31
+     - -71.31
+     - -82.17
+     - -2.85
+     - 0.174
+     - -2.07
+     - 80.4
+   * - ff_1v62_125
+     - 69.06
+     - -69.06
+     - -84.10
+     - -4.43
+     - 0.178
+     - -3.59
+     - 91.3
+   * - ff_1v98_m40
+     - 78.12
+     - -78.77
+     - -78.12
+     - -1.49
+     - 0.129
+     - -1.89
+     - 101.5
+   * - ff_1v98_125
+     - 74.05
+     - -74.05
+     - -75.63
+     - -2.33
+     - 0.143
+     - -3.27
+     - 117.9
+

@@ -4,7 +4,7 @@ ottswitchsizer sizes a gate-bootstrapped sampling switch for SKY130 from a writt
 
 ## Usage
 
-You build the netlist, the stress testbench and the layout of bsw_fast with
+You build the netlist, its wiring variant, the stress testbench and the layout of bsw_fast with
 
     make
 
@@ -19,6 +19,14 @@ The specification is a TOML file under specs/, with the unit of every number at 
     python3 -m ottswitchsizer spec specs/sky130_100msps.toml
 
 A missing key, a value that is not a number, a wrong unit or a value outside its range stops the reader with the name of the key.
+
+`make layout` also extracts the capacitance of the layout it has drawn and prints the ground capacitance of each net that the design record budgets (wiring_budget_ff) beside its budget. While you size the block, you can run the benches on a schematic that carries that wiring as lumped capacitors:
+
+    make wiring
+    make variant
+    signoff sim signoff/bsw_fast_wired.toml step dynamic stress --schematic --samples 0
+
+`make wiring` writes designs/bsw_fast.wiring.json from the layout's extraction, and `make variant` writes cells/bsw_fast_wired.spice from it. The variant is never laid out or signed off.
 
 ## Requirements
 
@@ -35,7 +43,7 @@ Only a last line of `SIGNOFF PASS` from signoff means that a block is signed off
 
 ## Status
 
-bsw_fast has its first hand sizing, a transistor-level schematic, step, stress and dynamic testbenches over all 13 corners, and a layout that is clean in DRC and LVS. On the extracted layout it meets settling and supply current at every corner. It misses SFDR (43.4 dB to 57.3 dB against 60 dB), because its sampling instant moves with the input, and it misses the boost time, the 1.98 V stress rows and the project's own rows for the junction, the hold delay and its slope. Three input-referenced hold entries were attempted and not adopted. signoff/pending lists every open row with the figure reached. You find the details in doc/: the block guide ("bsw_fast, the fast-charge bootstrapped switch"), the first sizing, the results with the run that made them, the hold-entry study, the design review, the rail-overshoot record and the measured CI budget. bsw_conv is not built yet.
+bsw_fast has a transistor-level schematic, step, stress and dynamic testbenches over all 13 corners, and a layout that is clean in DRC and LVS. Its hold entry pulls the gate of Ms to vss through a cascoded stack from one clock edge, and it was sized on a schematic that carries the wiring capacitance of the latest extraction. On the extracted layout it meets SFDR, settling, supply current, the hold delay and its slope, and the junction row at every corner. It misses the boost time after extraction, the stress rows at the 1.98 V corners and, after extraction, the rail-tied stress rows at tt. signoff/pending lists every open row with the figure reached. You find the details in doc/: the block guide ("bsw_fast, the fast-charge bootstrapped switch", with the HD2 and wiring budgets), the first sizing, the results with the run that made them, the hold entry and its earlier attempts, the design review, the rail-overshoot record and the measured CI budget. bsw_conv is not built yet.
 
 ## Ports
 
@@ -56,8 +64,8 @@ Both blocks have the same ports.
 |---|---|
 | ottswitchsizer/ | the Python package and its command line |
 | specs/ | specifications, the default first |
-| designs/ | design records with the chosen sizes |
-| cells/ | schematic netlists, written from the design records |
+| designs/ | design records with the chosen sizes, and the wiring of the latest extraction |
+| cells/ | schematic netlists, written from the design records, and the wiring variant |
 | benches/ | ngspice testbenches and their post-processing scripts |
 | layout/ | files that the layout generator needs beyond the package |
 | views/ | symbol, LEF and Verilog-A model |
