@@ -59,9 +59,9 @@ Operation
 
 In track, Mi connects b to vin, Mt passes t to g and M9 lifts gi with g, so Ms and Mi see Vb between gate and source whatever the input. Mt's gate is held at b through Mtv and Mtn, so the shift of the reference's level shifter is zero.
 
-Hold entry is set by one edge. When clk falls, trkb rises, and one gate later trk and mtk fall. One gate after that hd rises, and it drives three devices at once: Md pulls g towards vss through the cascode Mp (gate on vdd), Mdi pulls gi through Mpi, and Mb pulls b to vss. The stack is in saturation while g falls, so g falls from vin plus Vb to vin plus Vt in a time that hardly depends on the input, and Ms turns off at that moment. With DC inputs, hd crosses 50 % 113 ps to 135 ps after the falling clk and g minus vin falls through 0.5 V 23 ps to 32 ps later, at every input and at all seven corners of tests/test_hold_entry.py. No kick capacitor, no latch supplied from t and b, and no delay line takes part.
+Hold entry is set by one edge. When clk falls, trkb rises, and one gate later trk and mtk fall. One gate after that hd rises, and it drives three devices at once: Md pulls g towards vss through the cascode Mp (gate on vdd), Mdi pulls gi through Mpi, and Mb pulls b to vss. The stack is in saturation while g falls, so g falls from vin plus Vb to vin plus Vt in a time that hardly depends on the input, and Ms turns off at that moment. With DC inputs, hd crosses 50 % 107 ps to 135 ps after the falling clk and g minus vin falls through 0.5 V 18 ps to 34 ps later, at both ends of the input range and at all seven corners of tests/test_hold_entry.py. No kick capacitor, no latch supplied from t and b, and no delay line takes part.
 
-The fall of mtk lets go of Mtn and turns on Mtu, which lifts mtg towards vdd. Once g is low, Mtp (gate g) holds mtg at t. Mt stays on while t is above vdd plus abs(Vtp), so at high inputs the stack draws some charge from t as well. b falls with g, because Mb is on the same drive as Md, so t falls with b and t minus g stays within 1.93 V at the 1.98 V corners. Mc (gate g) then recharges Cb from vdd for the rest of the hold phase.
+The fall of mtk lets go of Mtn and turns on Mtu, which lifts mtg towards vdd. Once g is low, Mtp (gate g) holds mtg at t. Mt stays on while t is above vdd plus abs(Vtp), so at high inputs the stack draws some charge from t as well. b falls with g, because Mb is on the same drive as Md, so t falls with b and t minus g stays within 1.94 V at the 1.98 V corners. Mc (gate g) then recharges Cb from vdd for the rest of the hold phase.
 
 At the start of track the order is reversed. When clk rises, trkb falls, trk rises and hd falls: Md, Mdi and Mb let go, and M7 and M11 lift yg and ygi to vdd, so that g and gi are pre-charged through Mp and Mpi to about vdd minus Vt. One gate later mtk rises: Mtu lets go and Mtn pulls mtg to b, which is still near vss, so Mt connects t to the pre-charged g at once. t dips by less than when Mt meets an uncharged g (vdd minus t stays within 0.2 V on the schematic).
 

@@ -1,7 +1,7 @@
 Design review of bsw_fast
 =========================
 
-These tables carry into the project the findings of the plan's review ("Design review of the architecture"), of its second review, of the review of the as-built block, and of the reviews of two attempted hold entries. Each row names the failing case, how severe it is, what the project did about it, and the test, run or pending row that covers it. Figures of the first two reviews' rows come from the run of `signoff run signoff/bsw_fast.toml` on commit 2bfe417, on the extracted layout, and those marked "schematic" from `signoff sim signoff/bsw_fast.toml step stress --schematic --samples 0` on the same commit. DR1, DR8 and the third review's rows use the runs on commit 3176403 (see "bsw_fast results"). Rows still open in signoff/pending are named by their key.
+These tables carry into the project the findings of the plan's review ("Design review of the architecture"), of its second review, of the review of the as-built block, of the review of the second hold-entry plan, of the review of the stack hold entry, and of the reviews of two attempted hold entries. Each row names the failing case, how severe it is, what the project did about it, and the test, run or pending row that covers it. Figures of the first two reviews' rows come from the run of `signoff run signoff/bsw_fast.toml` on commit 2bfe417, on the extracted layout, and those marked "schematic" from `signoff sim signoff/bsw_fast.toml step stress --schematic --samples 0` on the same commit. DR8 uses the runs on commit 3176403, and a row that names another commit uses that commit's runs (see "bsw_fast results"). Rows still open in signoff/pending are named by their key.
 
 Findings of the first review
 ----------------------------
@@ -18,17 +18,17 @@ Findings of the first review
    * - DR1
      - SFDR had no equation and no constraint, and the fast pre-charge doubles the vin slope of Vb, which can take SFDR under 60 dB.
      - high
-     - The dynamic bench judges SFDR at all 13 corners after extraction. The track-distortion equation waits for the equations step. The largest term in the block as built is not the one DR1 named but the moving sampling instant of R3.1.
-     - Dynamic bench: 43.4 dB worst (ss_1v62_125) after extraction, 45.6 dB on the schematic. Pending: bsw_fast:spec:sfdr, ottswitchsizer:equations:track_distortion
+     - The dynamic bench judges SFDR at all 13 corners after extraction. In the first cut the largest term was the moving sampling instant of R3.1, now fixed. The Vb term that DR1 names is sized in the HD2 budget of the block guide, and the track-distortion equation waits for the equations step.
+     - Dynamic bench: 65.4 dB worst (ff_1v98_125) after extraction on commit 0193a0a, 69.4 dB worst on the schematic on commit 6480696. Pending: ottswitchsizer:equations:track_distortion
    * - DR2
      - Boost time had no equation, so the objective would shrink Mt, Mi and the drivers until the boost takes 1.6 ns.
      - high
      - The first sizing is by hand with the boost time in view (Mt 12 um). The equation waits for the equations step.
-     - Step bench at all 13 corners: 0.497 ns worst on the schematic, 1.068 ns at ss_1v62_m40 after extraction. Pending: bsw_fast:spec:boost_time, ottswitchsizer:equations:boost_time
+     - Step bench at all 13 corners: 0.547 ns worst on the schematic (commit 6480696), 1.010 ns at ss_1v62_m40 after extraction (commit 0193a0a). Pending: bsw_fast:spec:boost_time, ottswitchsizer:equations:boost_time
    * - DR3
      - At 1.98 V every rail-tied device sits at exactly the stress limit, so any overshoot fails the stress rows.
      - high
-     - The 1.90 V margin applies only to boosted terms. The block's own overshoot at ff, 1.98 V, -40 C was measured, and two attempts (a delay line of short, capacitor-loaded stages, then keepers on the released drivers) cut the worst rail-tied figure from 2.511 V to 2.142 V ("Rail overshoot of bsw_fast"). The rows stay binding.
+     - The 1.90 V margin applies only to boosted terms. The block's own overshoot at ff, 1.98 V, -40 C was measured, and two attempts (a delay line of short, capacitor-loaded stages, then keepers on the released drivers) cut the worst rail-tied figure from 2.511 V to 2.142 V ("Rail overshoot of bsw_fast"). The stack hold entry removed the delay line and the keepers, and its worst rail-tied figure there is 2.1346 V on the schematic. The rows stay binding.
      - Stress bench at all 13 corners. Pending: bsw_fast:spec:stress_vgs, bsw_fast:spec:stress_vgd with the best figure
    * - DR4
      - Vb by Cb vdd / (Cb + Cg) leaves out the charge that the fast path puts on g, so Vb at ff, 1.98 V is higher than predicted.
@@ -38,13 +38,13 @@ Findings of the first review
    * - DR5
      - With Mt's gate at vin minus Vshift, the switch never turns on at ss, 1.62 V, -40 C with vin 1.4 V.
      - high
-     - Mt's gate is pulled to b in track (Mtc, Mtv, Mtn), so it starts low.
-     - Step bench at ss_1v62_m40: the switch turns on with vin 1.4 V and settles to 0.0027 %, but boost_t90_hi_ns is 1.068 ns after extraction (listed under bsw_fast:spec:boost_time)
+     - Mt's gate is pulled to b in track (Mtv and Mtn), so it starts low.
+     - Step bench at ss_1v62_m40: the switch turns on with vin 1.4 V and settles to 0.031 % after extraction, but the boost time is 1.010 ns there (commit 0193a0a, listed under bsw_fast:spec:boost_time)
    * - DR6
      - A wrong hold-entry order overstresses Mc, drains Cb through Mt, and can forward-bias the junction of the n-well on t.
      - high
-     - Hold entry is sequenced by the block: C1 kicks Mt off, Mgb and Mgib take g and gi to b, then Mb grounds b with g following ("bsw_fast, the fast-charge bootstrapped switch", Operation). The stress bench prints vdd minus t, and the own row t_junction judges it.
-     - Stress bench at all 13 corners. Met on the schematic (0.254 V worst). Pending: bsw_fast:spec:t_junction (0.4745 V at ff_1v98_125 after extraction)
+     - Hold entry is set by one edge: hd pulls g, gi and b down at once, and Mtu lifts Mt's gate from the edge before ("bsw_fast, the fast-charge bootstrapped switch", Operation, and cases H1 and H2 below). The stress bench prints vdd minus t, and the own row t_junction judges it.
+     - Stress bench at all 13 corners: met on the schematic (0.198 V worst, commit 6480696) and after extraction (0.195 V worst, commit 0193a0a). tests/test_hold_entry.py
    * - DR7
      - A device table from one corner fails the Ron case or the settling sizing at another corner.
      - medium
@@ -87,12 +87,12 @@ Cases of the second review
      - Mt's gate rises only to vdd at hold entry, so at ff, 1.98 V, vin 1.4 V Mt stays on, Cb is drained, and t lands about 0.6 V below vdd, where the p+ to n-well junction of Mc conducts.
      - high
      - Fixed at the cause: C1 kicks Mt's gate up to about t when trk falls, Mtp then holds it at t, and g is taken to b rather than to vss first. The stress bench judges vdd minus t against 0.3 V, below the junction's turn-on at 125 C.
-     - Own row t_junction at all 13 corners: t no longer falls at hold entry, and the schematic meets the row (0.254 V), but after extraction t dips by up to 0.4745 V at the start of track (ff_1v98_125), so the row is open. Pending: bsw_fast:spec:t_junction
+     - Own row t_junction at all 13 corners. With the stack hold entry, Mtu lifts Mt's gate from the hold edge (case H1) and the row is met after extraction (0.195 V worst, ff_1v98_125, on commit 0193a0a).
    * - R2.2
      - While vout lags vin after a full-scale step, Ms sees Vb plus the part of the step across it, above the Vb of the stress table, and a logic overshoot miss can hide it.
      - high
      - The stress bench takes steps from the opposite sample at every corner, prints every device's figure (stress_xms_v and so on), and judges boosted devices in rows of their own, apart from rail-tied logic. The optimiser constraint waits for the optimiser.
-     - Own rows stress_boosted_vgs and stress_boosted_vgd. After extraction Ms reaches 1.856 V at most, but the boosted rows are open at the six 1.98 V corners (2.025 V, XM10 at ss_1v98_m40). Pending: bsw_fast:spec:stress_boosted_vgs, bsw_fast:spec:stress_boosted_vgd, ottswitchsizer:optimiser
+     - Own rows stress_boosted_vgs and stress_boosted_vgd. Ms was widened to 28 um, partly for this case: on the schematic at tt it reached 2.014 V at 20 um with Cb of 26 um (step v5bnw of tests/fixtures/hold_entry). After extraction the boosted rows are met at tt and the 1.62 V corners and open at the six 1.98 V corners (2.0498 V at ss_1v98_m40, on commit 0193a0a). Pending: bsw_fast:spec:stress_boosted_vgs, bsw_fast:spec:stress_boosted_vgd, ottswitchsizer:optimiser
    * - R2.3
      - With clk stopped high, en low does not end the track phase, because the clock-gate latch holds the 1 while clk is high, and its state after power-up with clk high is undefined.
      - high
@@ -116,18 +116,48 @@ A third review read the block as built after the first step and ran short cases 
    * - R3.1
      - The sampling instant moves with the input by about 25 ps/V at tt, so SFDR at 49 MHz is 53.5 dB at tt and 48.5 dB at ss, 1.62 V, 125 C on the schematic. No bench saw it.
      - high
-     - Measured, not fixed in the block. benches/dynamic.sp and its reader (ottswitchsizer.fft) judge sfdr, sfdr_stretch and supply_current at all 13 corners after extraction. The step bench prints hold_delay_ns and hold_slope_ps_per_v, judged by own rows at 0.5 ns and 6.5 ps/V. Two attempts at an input-referenced hold entry met the slope on the schematic and were not adopted ("Hold entry of bsw_fast"): the first broke the stress rows and failed after extraction, and the second left SFDR at 49.3 dB on the schematic, through an instant that moves with the input's slope (case K1), and fell to 17.5 dB after extraction.
-     - Dynamic bench and own rows hold_delay and hold_slope at all 13 corners. tests/test_sampling_instant.py compares the step-bench slope with the sine fit at tt. Pending: bsw_fast:spec:sfdr, bsw_fast:spec:hold_delay, bsw_fast:spec:hold_slope, ottswitchsizer:design:hold_entry
+     - Fixed at the cause: one clock edge pulls g to vss through the cascoded stack Mp and Md, whose current depends little on g, and no input-referenced path sets the instant. Three input-referenced attempts before it are recorded in "Hold entry of bsw_fast". benches/dynamic.sp and its reader judge sfdr at all 13 corners, and the step bench's hold_delay_ns and hold_slope_ps_per_v are judged by own rows at 0.5 ns and 6.5 ps/V.
+     - Dynamic bench and own rows hold_delay and hold_slope at all 13 corners after extraction: SFDR 65.4 dB worst, hold slope 5.58 ps/V worst, on commit 0193a0a ("bsw_fast results"). tests/test_sampling_instant.py compares the step-bench slope with the sine fit at tt.
    * - R3.2
      - Hold entry does not run in the stated order: the C1 kick leaves Mt on, the pull-downs of yg and ygi take g towards vss before hb rises, and b is dragged below vin while Ms conducts.
      - high
-     - Not fixed in the block. The first two attempts turned Mt off with a larger kick, and the third drove Mt's gate from a latch supplied from t and b and set by one kick capacitor. All three left g, gi and b to the b-referenced devices until hb rises. They are recorded with their figures in "Hold entry of bsw_fast".
-     - Own rows hold_delay and hold_slope. Pending: ottswitchsizer:design:hold_entry
+     - Fixed by the new order of the plan: hd pulls g, gi and b down at once, Mt's gate is lifted by Mtu from the Mt gate clock one gate earlier and then held at t by Mtp, and the current through Mi before Ms is off is judged by its effect on the held samples. C1, Mgb, Mgib and the delay line are gone.
+     - tests/test_hold_entry.py (cases H1 and H2 below). Own rows hold_delay, hold_slope and t_junction, and the dynamic and step benches.
    * - R3.3
      - At the start of track the fast-charge paths fight the hold clamps, which release only after trk, k and hb switch, and about 0.1 ns of the boost budget is lost.
      - medium
-     - Not fixed in the block. A variant that drove k and hb from clk and q in one gate cut the boost time by 0.05 ns to 0.1 ns on the schematic at four corners, but its hold slope reached -49 ps/V at ss, 1.62 V, 125 C and its AND-OR-invert stage raised the overshoot of the delay line to 2.048 V at tt. The second hold-entry attempt released Mb, Md and mtg from the rising clk in one gate and gave 0.442 ns on the schematic against 0.498 ns, but it was not adopted with its hold entry. The third released hb one gate after clk and flipped its latch one device after clk, and gave 0.668 ns at ss_1v62_m40 in its 13-corner schematic run ("Hold entry of bsw_fast", third attempt).
-     - Step bench boost time at all 13 corners. Pending: bsw_fast:spec:boost_time, ottswitchsizer:design:track_start
+     - Fixed: hd releases Md, Mdi and Mb and starts M7 and M11 in the same edge, and mtk connects Mt one gate later, after the pre-charge has begun. The boost time is met on the schematic (0.547 ns worst) and missed after extraction, from the wiring of the phase nets and of b.
+     - Step bench boost time at all 13 corners. Pending: bsw_fast:spec:boost_time, bsw_fast:spec:boost_time_mismatch
+
+Review of the second hold-entry plan
+------------------------------------
+
+After three input-referenced hold entries failed after extraction, the plan changed to a hold entry set by one edge, with g pulled to vss through a strong stack, and one reviewer ran short cases on the textbook switch with the first layout's wiring ("Design review of the architecture", section "Review of the second hold-entry plan"). Its three cases are carried here with what the block now does. The DC cases of tests/test_hold_entry.py print mtg, t, g and b at +50 ps, +100 ps, +150 ps, +200 ps and +300 ps after the falling clk, the moment at which the gates of Md and Mb (both on hd) cross 50 %, and the moment at which g minus vin falls through 0.5 V, for inputs of 0.4 V and 1.4 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test, run or pending row
+   * - H1
+     - Mt turned off only by g's own fall stays on after g has fallen, because its gate sits at b: at ff, 1.98 V, 125 C with vin 0.4 V, t fell 0.330 V below vdd and b was dragged 113 mV below vss.
+     - high
+     - Fixed: Mtu, a pfet clocked by mtk, lifts Mt's gate towards vdd from the hold edge, and Mtp (gate g) holds it at t once g is low. mtk falls one gate before hd rises.
+     - tests/test_hold_entry.py, test_mt_gate_is_lifted_and_t_stays_near_vdd at ff_1v98_125 and tt: vdd minus t at most 0.196 V, b at least -0.043 V, mtg within 0.1 V of vdd 300 ps after the edge. Own row t_junction after extraction, 0.195 V worst (commit 0193a0a).
+   * - H2
+     - No timing of Mb meets both bounds of the old plan: on the hold edge b falls below vin while Ms conducts, and one buffer later t minus g on Mc reached 2.034 V to 2.134 V.
+     - high
+     - Fixed as the plan asks: Mb, Md and Mdi share the drive hd, the ordering bound is dropped, and the current through Mi before Ms is off is judged by its effect on the held samples.
+     - tests/test_hold_entry.py, test_md_and_mb_share_one_gate_net and test_instant_follows_the_drive_and_t_minus_g_stays_within_the_limit at tt and the six 1.98 V corners: hd crosses 50 % 107 ps to 135 ps after the edge, Ms is off 18 ps to 34 ps later, and t minus g is at most 1.938 V (1.754 V at tt). Dynamic and step benches.
+   * - H3
+     - The 16 um stack's SFDR does not survive the layout's wiring: 58.3 dB at ss, 1.62 V, 125 C with the first layout's four wiring capacitances, while the slope stayed small, because the wiring of g and t to ground adds to the vin term of Vb.
+     - high
+     - Fixed by sizing against the HD2 budget of the block guide on a schematic with the wiring of the latest extraction: Cb 25 um, Ms 28 um, stack 24 um, and a wiring budget of 12 fF for g and 20 fF for t, printed by `make layout`.
+     - `signoff sim signoff/bsw_fast_wired.toml step dynamic stress --schematic --samples 0` on commit 0193a0a: SFDR 68.9 dB worst (ss_1v62_125). After extraction 65.4 dB worst (ff_1v98_125) and 66.1 dB at ss_1v62_125 (signoff run on commit 0193a0a). tests/fixtures/hold_entry holds the sizing steps.
 
 Review of the first attempted hold entry
 ----------------------------------------
@@ -166,7 +196,7 @@ One reviewer who had no part in the attempt got only the specification and the a
    * - F5
      - vdd minus v(t) reaches 0.306 V to 0.332 V at 7 of 13 corners about 0.1 ns after clk rises, over the own limit of 0.3 V, and 0.335 V with an input of 1.5 V at ss, 1.62 V, 125 C.
      - medium
-     - Attempt not adopted. The block as built meets the row on the schematic (0.254 V) and misses it after extraction (pending bsw_fast:spec:t_junction).
+     - Attempt not adopted. The block with the stack hold entry meets the row on the schematic and after extraction (0.195 V worst, commit 0193a0a).
      - step runs, range_ss_1p62_125
    * - F6
      - At hold entry b rises 130 mV to 255 mV above vin while Ms conducts, and the vin pin kicks up by 21 mV to 40 mV. The shift was the same at 0.4 V and 1.4 V.

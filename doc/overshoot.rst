@@ -50,4 +50,6 @@ Commit 2bfe417 moved the pull-downs of yg and ygi onto trkb and the delay line. 
 What remains
 ------------
 
-On the schematic the worst devices are the latch NAND and the fast-charge drivers. After extraction the worst are the track NAND and the last delay stage, which drives the large hold NOR. The next attempts are slew-controlled drivers and Miller-neutralised stages, and holding b during the start of track. If none of them meets the row, it stays binding and unmet, and the best figure is printed with this analysis.
+In the first cut, on the schematic the worst devices are the latch NAND and the fast-charge drivers. After extraction the worst are the track NAND and the last delay stage, which drives the large hold NOR. The next attempts are slew-controlled drivers and Miller-neutralised stages, and holding b during the start of track. If none of them meets the row, it stays binding and unmet, and the best figure is printed with this analysis.
+
+The stack hold entry removed the delay line, the hold NOR and the keepers. On its schematic at ff_1v98_m40 the worst rail-tied devices are the latch NAND XMqbn2 (2.1255 V gate to source) and the series pfet of the Mt gate clock's NOR, XMmtkp2 (2.1346 V gate to drain), in the run `signoff sim signoff/bsw_fast.toml step dynamic stress --schematic --samples 0` on commit 6480696. After extraction the same corner gives 2.1975 V at XMqbn2 and 2.1764 V at the latch output inverter XMqp (`signoff run` on commit 0193a0a). The third attempt of the plan has not been made yet.
