@@ -68,7 +68,40 @@ The whole sign-off run
      -
      - about 84 min, so about 44 min on 2 cores, because install, build and pytest run on one core
 
+The stack hold entry
+--------------------
+
+The block with the stack hold entry has 42 MOS devices instead of 60, and its layout is smaller. `.ci/run` on a clean clone of commit e1012c6 with an empty HOME, on 8 cores and timed by /usr/bin/time, took 498 s of wall time and 39.3 minutes of processor time (2328 s user and 29 s system), against 79.8 minutes for the sign-off run alone on commit 3176403. pytest (416 tests) took 123 s of it, the sign-off run 327 s for its benches, and install and build 48 s. On 2 cores that projects to about 22 minutes.
+
+The dynamic bench's settings were checked again on the schematic of commit 6480696, by ngspice runs of benches/dynamic.sp and of a copy with `.tran 10p` and reltol 1e-5, with the kit's models of each corner as tests/kit.py writes them (the copies were not committed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SFDR, bench settings
+     - SFDR, reference
+     - HD2, bench settings
+     - HD2, reference
+   * - tt
+     - 76.33 dB
+     - 76.52 dB
+     - -77.68 dBc
+     - -77.39 dBc
+   * - ss_1v62_125
+     - 72.25 dB
+     - 72.03 dB
+     - -72.25 dBc
+     - -72.03 dBc
+   * - ff_1v98_125
+     - 74.67 dB
+     - 73.99 dB
+     - -78.47 dBc
+     - -75.61 dBc
+
+At ff_1v98_125 the bench reads SFDR 0.68 dB above the reference, past the 0.5 dB kept so far, and HD2 2.9 dB low. SFDR there is set by HD3 and stays 14 dB above the row, so no verdict depends on it, but the bench's settings are not yet proven at SFDR near 75 dB. signoff/pending lists it as ottswitchsizer:probe:dynamic_bench_accuracy.
+
 What follows
 ------------
 
-The projected 44 minutes on 2 cores stay under CI's 60 minutes, but near the plan's mark of 45 minutes at which the cost per run is cut first. The step bench is the cheapest place to cut next: its 33 runs use a 10 ps step and reltol 1e-5, which were not checked against a looser setting. The wake-up, hold and power-down benches are not in the budget yet. The hold and power-down benches are short, but the wake-up bench (six cases of 12 cycles) would add about as much as the step bench, so one of the cuts must come before it joins CI.
+With the stack hold entry the projection is about 22 minutes on 2 cores, well under CI's 60 minutes and the plan's mark of 45 minutes at which the cost per run is cut first. The wake-up, hold and power-down benches are not in the budget yet. The hold and power-down benches are short,, and the wake-up bench (six cases of 12 cycles in one run) must be timed before it joins CI. The step bench's 10 ps step and reltol 1e-5 were not checked against a looser setting.
