@@ -104,4 +104,4 @@ At ff_1v98_125 the bench reads SFDR 0.68 dB above the reference, past the 0.5 dB
 What follows
 ------------
 
-With the stack hold entry the projection is about 22 minutes on 2 cores, well under CI's 60 minutes and the plan's mark of 45 minutes at which the cost per run is cut first. The wake-up, hold and power-down benches are not in the budget yet. The hold and power-down benches are short,, and the wake-up bench (six cases of 12 cycles in one run) must be timed before it joins CI. The step bench's 10 ps step and reltol 1e-5 were not checked against a looser setting.
+With the stack hold entry the projection is about 22 minutes on 2 cores, well under CI's 60 minutes and the plan's mark of 45 minutes at which the cost per run is cut first. The wake-up, hold and power-down benches are not in the budget yet. The hold and power-down benches are short, and the wake-up bench (six cases of 12 cycles in one run) must be timed before it joins CI. The step bench's 10 ps step and reltol 1e-5 were not checked against a looser setting.
