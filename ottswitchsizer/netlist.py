@@ -18,12 +18,16 @@ class DesignError(Exception):
     """The design record can't be turned into a netlist."""
 
 
-def load(path):
+def read_json(path):
     path = Path(path)
     try:
-        record = json.loads(path.read_text())
+        return path, json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise DesignError(f"{path}: {error}") from None
+
+
+def load(path):
+    path, record = read_json(path)
     if not isinstance(record, dict):
         raise DesignError(f"{path}: the design record is not a JSON object")
     for key in ("cell", "devices", "capacitors"):
@@ -74,11 +78,7 @@ def mim_line(record, instance, nets, name):
 
 def load_wiring(path):
     """Lumped wiring capacitors of an extraction, as (first net, second net, farads) with their source."""
-    path = Path(path)
-    try:
-        wiring = json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from None
+    path, wiring = read_json(path)
     if not isinstance(wiring, dict) or not isinstance(wiring.get("capacitors"), list) or not wiring["capacitors"]:
         raise DesignError(f"{path}: the wiring file needs a non-empty list 'capacitors'")
     source = wiring.get("source")
