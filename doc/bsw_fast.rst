@@ -57,13 +57,13 @@ You can probe these from a testbench as v(xdut.NAME).
 Operation
 ---------
 
-In track, Mi connects b to vin, Mt passes t to g and M9 lifts gi with g, so Ms and Mi see Vb between gate and source whatever the input. Mt's gate is held at b through Mtv and Mtn, so the shift of the reference's level shifter is zero.
+In track, Mi connects b to vin, Mt passes t to g and M9 lifts gi with g, so Ms and Mi see Vb between gate and source whatever the input. Mt's gate is held at b through Mtv and Mtn, so the shift of the reference's level shifter is zero. At 1.62 V with the input at 1.4 V, Mtv (gate vdd) cannot pass b in full, and mtg sits 0.08 V to 0.10 V below b, which leaves Mt fully on.
 
-Hold entry is set by one edge. When clk falls, trkb rises, and one gate later trk and mtk fall. One gate after that hd rises, and it drives three devices at once: Md pulls g towards vss through the cascode Mp (gate on vdd), Mdi pulls gi through Mpi, and Mb pulls b to vss. The stack is in saturation while g falls, so g falls from vin plus Vb to vin plus Vt in a time that hardly depends on the input, and Ms turns off at that moment. With DC inputs, hd crosses 50 % 107 ps to 135 ps after the falling clk and g minus vin falls through 0.5 V 18 ps to 34 ps later, at both ends of the input range and at all seven corners of tests/test_hold_entry.py. No kick capacitor, no latch supplied from t and b, and no delay line takes part.
+Hold entry is set by one edge. When clk falls, trkb rises, and one gate later trk and mtk fall. One gate after that hd rises, and it drives three devices at once: Md pulls g towards vss through the cascode Mp (gate on vdd), Mdi pulls gi through Mpi, and Mb pulls b to vss. The stack is in saturation while g falls, so g falls from vin plus Vb to vin plus Vt in a time that hardly depends on the input, and Ms turns off at that moment. With DC inputs, hd crosses 50 % 107 ps to 189 ps after the falling clk (189 ps at ss_1v62_m40) and g minus vin falls through 0.5 V 18 ps to 44 ps later, at both ends of the input range and at all 13 corners (the deck of tests/test_hold_entry.py on commit 0193a0a). No kick capacitor, no latch supplied from t and b, and no delay line takes part. Note that Mi and Mb are still on while g falls, so b falls by a quarter to three quarters of its level before Ms is off, and the charge that this draws through Mi and Ms pulls the vin pin down by 57 mV to 173 mV behind the 25 ohm source (design review S3). The plan accepts this and judges it by its effect on the held samples.
 
-The fall of mtk lets go of Mtn and turns on Mtu, which lifts mtg towards vdd. Once g is low, Mtp (gate g) holds mtg at t. Mt stays on while t is above vdd plus abs(Vtp), so at high inputs the stack draws some charge from t as well. b falls with g, because Mb is on the same drive as Md, so t falls with b and t minus g stays within 1.94 V at the 1.98 V corners. Mc (gate g) then recharges Cb from vdd for the rest of the hold phase.
+The fall of mtk lets go of Mtn and turns on Mtu, which lifts mtg towards vdd. Once g is low, Mtp (gate g) holds mtg at t. Mt stays on while t is above vdd plus abs(Vtp), so at high inputs the stack draws some charge from t as well. b falls with g, because Mb is on the same drive as Md, so t falls with b and t minus g stays within 1.94 V during hold entry at the 1.98 V corners (in hold it is vdd). Mc (gate g) then recharges Cb from vdd for the rest of the hold phase.
 
-At the start of track the order is reversed. When clk rises, trkb falls, trk rises and hd falls: Md, Mdi and Mb let go, and M7 and M11 lift yg and ygi to vdd, so that g and gi are pre-charged through Mp and Mpi to about vdd minus Vt. One gate later mtk rises: Mtu lets go and Mtn pulls mtg to b, which is still near vss, so Mt connects t to the pre-charged g at once. t dips by less than when Mt meets an uncharged g (vdd minus t stays within 0.2 V on the schematic).
+At the start of track the order is reversed. When clk rises, trkb falls, trk rises and hd falls: Md, Mdi and Mb let go, and M7 and M11 lift yg and ygi to vdd, so that g and gi are pre-charged through Mp and Mpi to about vdd minus Vt. One gate later mtk rises: Mtu lets go and Mtn pulls mtg to b, which is still near vss, so Mt connects t to the pre-charged g at once. t dips by less than when Mt meets an uncharged g, and vdd minus t stays within 0.21 V on the schematic. When hd falls, it couples through Md into yg before M7 lifts it, and Mp passes the dip to g, which goes 46 mV to 93 mV below vss at the start of track (design review S2).
 
 Clock gate
 ----------
@@ -172,7 +172,7 @@ The budget is set at ss, 1.62 V, 125 C, where Ron is highest. The figures come f
      - k A omega / 2
      - 6.5
 
-The 1.5 ps/V that remain are for the wiring of the other nets and for the wiring resistance, which the extracted layout shows (its fitted slope at ss_1v62_125 is listed in "bsw_fast results"). One fF on the island moves α by 1 / (Cb + Cg), about 0.71e-3, so the measured 0.079 ps/V per fF on g corresponds to Cs Ron / Vov of about 111 ps/V, or Ron of about 52 ohm at Vov of 0.93 V. Cb, Ms and the stack were sized against this budget, in the steps listed in tests/fixtures/hold_entry/steps.csv:
+The budget assumes the input of the dynamic bench, a 49 MHz sine whose consecutive samples lie near opposite ends of the range. A ramp at the sine's peak slope moves the instant by up to -4.72 ps/V at ss_1v62_125 on the schematic, more than the fit of the sine samples gives (design review S6), and at ff_1v62_m40 the quadrature part is about 3.5 ps/V, twice the figure at ss_1v62_125 (S4). The 1.5 ps/V that remain are for the wiring of the other nets and for the wiring resistance, which the extracted layout shows (its fitted slope at ss_1v62_125 is listed in "bsw_fast results"). One fF on the island moves α by 1 / (Cb + Cg), about 0.71e-3, so the measured 0.079 ps/V per fF on g corresponds to Cs Ron / Vov of about 111 ps/V, or Ron of about 52 ohm at Vov of 0.93 V. Cb, Ms and the stack were sized against this budget, in the steps listed in tests/fixtures/hold_entry/steps.csv:
 
 - Cb from 18.5 um to 25 um, which cut the fall of Vb between the ends of the input range at ss_1v62_125 from 67 mV (step v2) to 49 mV (step v9c), both with wiring;
 - Mp and Md from 16 um to 24 um, which lowered the step slope at ss_1v62_125 from 5.7 ps/V to 3.7 ps/V, while Mb went from 8 um to 4 um, which lowered it further;

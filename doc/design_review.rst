@@ -159,6 +159,68 @@ After three input-referenced hold entries failed after extraction, the plan chan
      - Fixed by sizing against the HD2 budget of the block guide on a schematic with the wiring of the latest extraction: Cb 25 um, Ms 28 um, stack 24 um, and a wiring budget of 12 fF for g and 20 fF for t, printed by `make layout`.
      - `signoff sim signoff/bsw_fast_wired.toml step dynamic stress --schematic --samples 0` on commit 0193a0a: SFDR 68.9 dB worst (ss_1v62_125). After extraction 65.4 dB worst (ff_1v98_125) and 66.1 dB at ss_1v62_125 (signoff run on commit 0193a0a). tests/fixtures/hold_entry holds the sizing steps.
 
+Review of the stack hold entry
+------------------------------
+
+One reviewer who had no part in the stack hold entry got only the specification, the block guide and the schematic of commit 0193a0a, and ran 81 ngspice cases on that schematic at all 13 corners and over 20 mismatch samples at tt. Every case it showed is listed here. The runs are the reviewer's decks (step, dynamic, wake-up, ramp, pedestal, kickback, wiring_budget, mismatch, stopped_clock, powerup and leakage), named as the reviewer named them, and were not committed. The block was not changed after the review, so each fix below is a listed miss or a pending row unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test, run or pending row
+   * - S1
+     - The rail-tied stress rows fail at all six 1.98 V corners (2.1602 V and 2.1566 V at ss_1v98_m40, latch NAND Mqbn2). Every rail-to-rail node overshoots its rail at the clock edges (clkb 2.139 V, hd 2.084 V, trkb 2.068 V), so 38 of 42 devices read over 1.98 V there. At tt and 1.62 V the worst is 1.962 V.
+     - high
+     - Not fixed. This is the rail overshoot of DR3, which the plan keeps binding; its third attempt belongs to the wake-up and set-up work. The limit is not changed.
+     - Stress bench. Pending: bsw_fast:spec:stress_vgs, bsw_fast:spec:stress_vgd
+   * - S2
+     - Boosted devices pass 1.98 V at the six 1.98 V corners: at the start of track the falling hd couples through Md into yg and Mp passes the dip to g (46 mV to 92 mV below vss, t minus g 2.017 V), mtk undershoots to -0.106 V (Mtu at 2.087 V), and Ms reaches 2.091 V at ss_1v98_125 in a rising full-scale step.
+     - high
+     - Not fixed. A slower fall of hd (its nfet 8 um instead of 16 um) cut the dip of g at ff_1v98_m40 from -71 mV to -47 mV and at ss_1v62_m40 from -93 mV to -81 mV, and left the input kick of S3 as it was; it was not adopted, because Ms's stress of 2.091 V in the rising step keeps the rows over 1.98 V, and a slower hd is not expected to change it (not run). At 1.62 V and 1.8 V the boosted devices stay under 1.79 V and 1.89 V.
+     - Stress bench at the six 1.98 V corners. Pending: bsw_fast:spec:stress_boosted_vgs, bsw_fast:spec:stress_boosted_vgd
+   * - S3
+     - At hold entry Mi and Mb are still on while g falls, so b falls by 23 % to 78 % of its level before Ms is off, and the charge drawn through Mi (31 fC to 43 fC) and Ms (7 fC to 13 fC) pulls the vin pin down by 57 mV to 173 mV behind 25 ohm in the last 30 ps in which Ms conducts (324 mV behind 50 ohm). The pedestal is -17.6 mV to -40.5 mV, and its cubic part explains HD3 at the 1.98 V corners.
+     - medium
+     - Not fixed. The plan accepts current through Mi before Ms is off and judges it by its effect on the held samples (H2), and no row fails: SFDR is 65.4 dB worst after extraction. A gi stack of 8 um and 12 um (Mpi, Mdi) turns Mi off sooner and cut the kick at ff_1v98_m40 and 1.4 V from 171 mV to 148 mV and 144 mV; it was not adopted for so small a gain. A driver of higher impedance than 25 ohm sees more distortion from it.
+     - ngspice runs of the deck of tests/test_hold_entry.py on the schematic and on the two variants (not committed). Pending: ottswitchsizer:probe:hold_entry_input_kick
+   * - S4
+     - The HD2 budget is set at ss_1v62_125 only. At ff_1v62_m40 SFDR is 70.33 dB, under the 72 dB stretch row, and its quadrature part is about 3.5 ps/V, twice the budget's figure. The budget has no line for HD3, which is the largest spur at the 1.98 V corners.
+     - low
+     - Not fixed. The plan sizes the budget at ss_1v62_125, and the binding row holds at every corner. The block guide now names both caveats, and the track-distortion equation of the next step takes every corner.
+     - Dynamic bench; the stretch row is printed by signoff as a note. Pending: ottswitchsizer:equations:track_distortion
+   * - S5
+     - Leakage in power-down is 99 nA to 6177 nA at the 125 C corners (ff_1v98_125 worst), against the 10 nA stretch row, through off pfets with vdd across them (Mtrkp, the path from t through Mt, Mp and Md, M7, M11).
+     - low
+     - Not fixed. The project has no power-down bench yet, so the stretch row is not measured in sign-off.
+     - Pending: ottswitchsizer:bench:powerdown, with these figures
+   * - S6
+     - The hold_slope row reads the instant from DC inputs. Ramps at the sine's peak slope move the instant by -2.17 ps/V at tt and -4.72 ps/V at ss_1v62_125, and -6.99 ps/V at ss_1v62_125 with the budgeted wiring of g and t, where the step bench gives -1.69 ps/V and -2.11 ps/V.
+     - low
+     - Not fixed. The row is defined on DC inputs, and the dynamic bench judges the effect at 49 MHz. The block guide states which input the HD2 budget assumes.
+     - Pending: ottswitchsizer:probe:slope_dependent_instant, with these figures
+   * - S7
+     - The boost time at ss_1v62_m40 with 1.4 V is 0.547 ns on the schematic and 0.572 ns with the budgeted wiring of g and t, so little margin is left for the wiring of gi, b and mtg.
+     - low
+     - Known and open: after extraction the boost time is 1.010 ns there.
+     - Step bench. Pending: bsw_fast:spec:boost_time
+   * - S8
+     - With vdd ramped from 0 V in 20 ns and the clock running, t trails vdd by 0.63 V to 1.02 V, which forward-biases the p+ to n-well junctions of Mc and Mtu. The specification defines no supply ramp.
+     - low
+     - Not fixed. No row covers a supply ramp.
+     - Pending: ottswitchsizer:probe:powerup_junction
+   * - S9
+     - Four statements of the block guide did not hold at 13 corners: the timing of hd and of the instant, t minus g, vdd minus t, and mtg equal to b in track, and the guide said that the stack alone sets the instant while b is already falling (S3).
+     - low
+     - Fixed in the block guide, with figures from the hold-entry deck at all 13 corners on commit 0193a0a.
+     - "bsw_fast, the fast-charge bootstrapped switch", Operation
+
+The reviewer also ran and found sound: SFDR 70.33 dB worst, settling 0.0014 % worst (0.0012 % over 20 samples), boost time 0.547 ns worst (0.365 ns over 20 samples), the six wake-up cases at every corner (0.068 mV worst, 0.089 mV over 20 samples, against 1 mV), supply current 105.4 uA, feedthrough -103.7 dB, hold delay 0.228 ns and slope -2.55 ps/V worst (-1.61 ps/V to -1.77 ps/V over 20 samples), vdd minus t 0.205 V, g 0.2 mV after disable, the start of track at ss_1v62_m40 with 1.4 V, the refresh of Cb within each hold phase (within 4.2 mV of vdd), a clock stopped low or high for 2 us (g minus vin droops from 1.811 V to 1.431 V at ff_1v98_125 with clk high, and the switch recovers), enable in every phase, and the spread under mismatch. It did not run the 60-sample datasheet run, mismatch away from tt, SFDR under mismatch, the extracted layout or the project's wiring variant, disable in hold, glitches on en, slow clock edges, other input frequencies, inputs outside the range, supply noise, or power-up with en low.
+
 Review of the first attempted hold entry
 ----------------------------------------
 
