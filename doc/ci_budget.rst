@@ -71,7 +71,7 @@ The whole sign-off run
 The stack hold entry
 --------------------
 
-The block with the stack hold entry has 42 MOS devices instead of 60, and its layout is smaller. `.ci/run` on a clean clone of commit e1012c6 with an empty HOME, on 8 cores and timed by /usr/bin/time, took 498 s of wall time and 39.3 minutes of processor time (2328 s user and 29 s system), against 79.8 minutes for the sign-off run alone on commit 3176403. pytest (416 tests) took 123 s of it, the sign-off run 327 s for its benches, and install and build 48 s. On 2 cores that projects to about 22 minutes.
+The block with the stack hold entry has 42 MOS devices instead of 59, and its layout is smaller. `.ci/run` on a clean clone of commit e1012c6 with an empty HOME, on 8 cores and timed by /usr/bin/time, took 498 s of wall time and 39.3 minutes of processor time (2328 s user and 29 s system), against 79.8 minutes for the sign-off run alone on commit 3176403. pytest (416 tests) took 123 s of it, the sign-off run 327 s for its benches, and install and build 48 s. On 2 cores that projects to about 22 minutes.
 
 The dynamic bench's settings were checked again on the schematic of commit 6480696, by ngspice runs of benches/dynamic.sp and of a copy with `.tran 10p` and reltol 1e-5, with the kit's models of each corner as tests/kit.py writes them (the copies were not committed):
 
