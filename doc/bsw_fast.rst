@@ -83,7 +83,7 @@ Names in brackets are those of Fig. 4 of the reference. Sizes are in designs/bsw
      - role and reason for the size
    * - Ms [M1]
      - nfet_01v8 in deep n-well, body b, 28 um
-     - sampling device; at 28 um the on-resistance is low enough that the Vb term of HD2 (below) fits the budget, and a rising full-scale step keeps Ms below 1.98 V at tt (1.917 V with 24 um against 1.988 V with 20 um, both with Cb of 22 um)
+     - sampling device; at 28 um the on-resistance is low enough that the Vb term of HD2 (below) fits the budget, and a rising full-scale step keeps Ms below 1.98 V at tt (1.917 V with 24 um against 1.988 V with 20 um, both with Cb of 22 um, steps v7bnw and v6cnw of tests/fixtures/hold_entry)
    * - Cs
      - cap_mim_m3_1, 31.5 um square
      - sampling capacitor, 2 pF

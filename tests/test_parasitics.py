@@ -25,10 +25,10 @@ def test_values_continuations_and_pieces():
 
     # C1 and C2 join a to b, C3 and the continued C5 join a to vss; C6 lies inside a and is dropped
     assert extraction.pairs.keys() == {("a", "b"), ("a", "vss"), ("b", "vss")}
-    assert extraction.pairs[("a", "b")] == pytest.approx(3.5 * FF)
-    assert extraction.pairs[("a", "vss")] == pytest.approx(251.25 * FF)
-    assert extraction.pairs[("b", "vss")] == pytest.approx(0.5 * FF)
-    assert extraction.total("a") == pytest.approx(254.75 * FF)
+    assert extraction.pairs[("a", "b")] == pytest.approx(3.5 * FF, rel=1e-9, abs=0)
+    assert extraction.pairs[("a", "vss")] == pytest.approx(251.25 * FF, rel=1e-9, abs=0)
+    assert extraction.pairs[("b", "vss")] == pytest.approx(0.5 * FF, rel=1e-9, abs=0)
+    assert extraction.total("a") == pytest.approx(254.75 * FF, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text, value", [
@@ -37,7 +37,7 @@ def test_values_continuations_and_pieces():
 ])
 def test_spice_values(text, value):
     print(f"reading the value {text}")
-    assert parasitics.spice_value(text) == pytest.approx(value)
+    assert parasitics.spice_value(text) == pytest.approx(value, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", ["1.2.3f", "f", "one", "1e", "1f5", "1x", "nan", ""])
@@ -74,8 +74,8 @@ def test_missing_extraction_fails(tmp_path):
 def test_ground_counts_vss_and_not_b(case):
     print(f"ground capacitance of g in {case}")
     extraction = parasitics.read(CASES / case)
-    assert extraction.ground("g") == pytest.approx(3 * FF)
-    assert extraction.total("g") == pytest.approx(8 * FF)
+    assert extraction.ground("g") == pytest.approx(3 * FF, rel=1e-9, abs=0)
+    assert extraction.total("g") == pytest.approx(8 * FF, rel=1e-9, abs=0)
 
 
 def test_following_nets_are_the_boosted_island_and_the_signal():
@@ -87,8 +87,8 @@ def test_every_fixed_net_counts_as_ground(other):
     capacitors = [("g", net, 1 * FF) for net in sorted(parasitics.FOLLOWING - {"g"})] + [("g", other, 3 * FF)]
     for order in (capacitors, capacitors[::-1]):
         extraction = parasitics.Extraction(order, "case")
-        assert extraction.ground("g") == pytest.approx(3 * FF)
-        assert extraction.total("g") == pytest.approx(10 * FF)
+        assert extraction.ground("g") == pytest.approx(3 * FF, rel=1e-9, abs=0)
+        assert extraction.total("g") == pytest.approx(10 * FF, rel=1e-9, abs=0)
 
 
 def test_fixture_matches_the_sign_off_figures():
@@ -121,7 +121,7 @@ def test_unknown_nets_are_lumped_on_vss():
 
     # 2 + 1 + 0.5 fF on vss; 49 aF to vdd is under the floor and reported, 51 aF to t is kept
     assert capacitors == [["g", "t", 0.05], ["g", "vss", 3.5], ["g", "yg", 1.0]]
-    assert dropped == {"g": pytest.approx(0.049)}
+    assert dropped == {"g": pytest.approx(0.049, rel=1e-9, abs=0)}
 
 
 def run_wiring(tmp_path, *arguments):
@@ -150,7 +150,7 @@ def test_wiring_command_feeds_the_netlist_writer(tmp_path, capsys):
     lines = re.findall(r"^Cwire\d+ (\S+) (\S+) (\S+)$", variant.read_text(), re.M)
     assert len(lines) == len(record["capacitors"])
     assert sum(float(value) for first, second, value in lines if "g" in (first, second)) == \
-        pytest.approx(sum(written) * FF)
+        pytest.approx(sum(written) * FF, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -229,7 +229,7 @@ def test_plate_matches_a_hand_calculation(tmp_path):
     print("extracting a 20 um by 5 um metal1 plate with Magic")
     extraction = layout.extract_capacitance(plate_gds(tmp_path), "parasitics_plate", tmp_path / "extract")
     assert extraction.pairs.keys() == {("plate", "vss")}
-    assert extraction.ground("plate") == pytest.approx(4606.5e-18, rel=0.1)
+    assert extraction.ground("plate") == pytest.approx(4606.5e-18, rel=0.1, abs=0)
 
 
 def test_extraction_of_a_missing_cell_fails(tmp_path):

@@ -1,11 +1,9 @@
 # Sampling instant: step bench against the dynamic bench
 
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 from ottswitchsizer import fft, readers
+from tests import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells" / "bsw_fast.spice"
@@ -17,21 +15,9 @@ AGREEMENT = 0.2
 
 
 def run_bench(bench, folder):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-    library = models / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert library.is_file(), f"no kit models at {library}"
-
-    # put the kit's typical models and the schematic under the deck's title line
-    title, rest = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
-    deck = folder / f"{bench}.sp"
-    deck.write_text(f"{title}\n.lib {library} tt\n.include {CELL}\n{rest}")
-
     print(f"running the {bench} bench on the schematic at tt")
-    result = subprocess.run([ngspice, "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=900)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return folder / f"{bench}.dat"
+    kit.run_deck(ROOT / "benches" / f"{bench}.sp", CELL, "tt", folder / bench, f"{bench}.dat")
+    return folder / bench / f"{bench}.dat"
 
 
 def test_hold_slope_agrees_with_the_sine_fit(tmp_path):
