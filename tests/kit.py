@@ -3,42 +3,23 @@
 import os
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import numpy as np
+
+from ottswitchsizer import kit as kitmodule
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "bsw_fast.limits.toml"
 
 
 def corner(name):
-    corners = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
-    assert name in corners, f"no corner {name} in {LIMITS}"
-    return corners[name]
+    return kitmodule.corner(name, LIMITS)
 
 
 def corner_header(name):
     """Model includes, temperature and supply of one corner, in the order that signoff writes them."""
-    entry = corner(name)
-    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
-    assert combined.is_dir(), f"no kit models at {combined}"
-    process = entry["process"]
-    res, cap = entry.get("res", "nom"), entry.get("cap", "nom")
-    rescap = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
-    lines = [f".param {key}=1" for key in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    lines += [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0"]
-    includes = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{res}.spice",
-                f"continuous/parameters_cap_{cap}.spice"]
-    includes += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    includes += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-                 f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
-    for include in includes:
-        path = combined / include
-        assert path.is_file(), f"kit file {path} is missing"
-        lines.append(f".include {path}")
-    lines += [f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    return "\n".join(lines), entry
+    return kitmodule.corner_header(name, LIMITS)
 
 
 def run_deck(deck, cell, corner_name, folder, data):
