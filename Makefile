@@ -8,7 +8,7 @@ CELL := bsw_fast
 WIRING ?= designs/$(CELL).wiring.json
 VARIANT ?= cells/$(CELL)_wired.spice
 
-.PHONY: all netlist variant layout wiring test clean
+.PHONY: all netlist variant layout wiring tables test clean
 
 all: netlist variant layout
 
@@ -31,6 +31,11 @@ wiring:
 	@echo "== wiring: build/layout/extract/$(CELL).spice -> $(WIRING)"
 	$(PY) -m ottswitchsizer wiring build/layout/extract/$(CELL).spice --schematic cells/$(CELL).spice -o $(WIRING) \
 		--from "the layout of designs/$(CELL).json at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
+
+# Device tables of the sizing corners from single-device runs; written into tables/ and committed
+tables:
+	@echo "== tables: single-device ngspice runs in build/tables -> tables/"
+	$(PY) -m ottswitchsizer tables
 
 # Keep both logs, so the pytest summary and the signoff verdict can be shown again
 test:

@@ -11,6 +11,7 @@ SUBCOMMANDS = {
     "layout": "ottswitchsizer.layout",
     "fft": "ottswitchsizer.fft",
     "wiring": "ottswitchsizer.parasitics",
+    "tables": "ottswitchsizer.devices",
 }
 
 USAGE = "usage: python -m ottswitchsizer {%s} ..." % ",".join(SUBCOMMANDS)
