@@ -28,6 +28,12 @@ A missing key, a value that is not a number, a wrong unit or a value outside its
 
 `make wiring` writes designs/bsw_fast.wiring.json from the layout's extraction, and `make variant` writes cells/bsw_fast_wired.spice from it. The variant is never laid out or signed off.
 
+The hand sizing reads device tables from tables/, one JSON file for each of the corners tt, ss_1v62_125, ss_1v62_m40, ff_1v98_m40 and ff_1v98_125. They hold the on-resistance, threshold, saturation current and gate capacitance of nfet_01v8 and pfet_01v8 at L = 0.15 um against finger width, the junction coefficients of both, the p-well to deep n-well junction of an nfet in deep n-well and the MIM capacitor, all from single-device ngspice runs. The tables are committed. You write them again after a change of the kit or of the generator with
+
+    make tables
+
+which runs `python -m ottswitchsizer tables` in build/tables/ in a few seconds. In Python, `ottswitchsizer.devices.load_table("tt")` returns the table of a corner, and its methods (`ron`, `vt`, `idsat`, `cgg`, `cgd_off`, `junction`, `well`, `mim`) give values in SI units for a whole device, with widths and lengths in um. A value outside the grids of a table raises TableError rather than being extrapolated. Note that `junction` takes the gate width of the device as `gate_um`, because the kit gives the gate edge of a source or drain a sidewall capacitance several times that of the field edge (6.5 times in the nfet).
+
 ## Requirements
 
 The project needs Python 3.11 or later with numpy and jinja2, and these tools on PATH:
@@ -71,6 +77,7 @@ Both blocks have the same ports.
 | views/ | symbol, LEF and Verilog-A model |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | user guide, design review, equations, study and datasheets |
+| tables/ | device tables of the sizing corners, written by `make tables` |
 | tests/ | pytest tests, with inputs in tests/cases, files from elsewhere in tests/fixtures and planted faults in tests/faults |
 | .ci/run | CI script |
 
