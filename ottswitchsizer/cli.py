@@ -11,6 +11,7 @@ SUBCOMMANDS = {
     "layout": "ottswitchsizer.layout",
     "fft": "ottswitchsizer.fft",
     "wiring": "ottswitchsizer.parasitics",
+    "equations": "ottswitchsizer.comparison",
     "tables": "ottswitchsizer.devices",
 }
 

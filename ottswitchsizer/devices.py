@@ -50,6 +50,7 @@ QUANTITIES = {
     "ron_ohm_um": ("wf_um", "vsb_v", "vgs_v"),
     "vt_v": ("wf_um", "vsb_v"),
     "idsat_a_per_um": ("wf_um", "vgs_v"),
+    "idhalf_a_per_um": ("wf_um", "vgs_v"),
     "cgg_f_per_um": ("wf_um", "vgs_v"),
     "cgd_off_f_per_um": ("wf_um",),
     "cj_f_per_um2": ("vr_v",),
@@ -65,6 +66,7 @@ CONVENTIONS = {
     "ron_ohm_um": "10 mV over the sum of the BSIM4 channel currents (id) at VDS = +5 mV and -5 mV, times W",
     "vt_v": "VGS at which the drain current is 100 nA x W/L (drawn) at VDS = 50 mV",
     "idsat_a_per_um": "drain current at VDS = vdd of the corner and VSB = 0",
+    "idhalf_a_per_um": "drain current at VDS = vdd / 2 of the corner and VSB = 0",
     "cgg_f_per_um": "BSIM4 operating-point cgg plus cgso, cgdo and cgbo, at VDS = VSB = 0",
     "cgd_off_f_per_um": "BSIM4 operating-point -cgd plus cgdo, at VGS = VDS = VSB = 0",
     "junction": "C = cj x AD + cjsw x (PD - W) + cjswg x W for each of drain and source, with AD and PD as the "
@@ -102,7 +104,7 @@ def mos_body(kind, vdd):
     sign = SIGNS[kind]
     lines = ["* sweep sources: gate, body and junction reverse bias", "Vg g 0 0", "Vb b 0 0", "Vr r 0 0"]
     saves = []
-    drains = {"p": RON_VDS_V, "n": -RON_VDS_V, "t": VT_VDS_V, "i": vdd}
+    drains = {"p": RON_VDS_V, "n": -RON_VDS_V, "t": VT_VDS_V, "i": vdd, "h": vdd / 2}
     for index, width in enumerate(FINGER_UM):
         lines.append(f"* finger width {width:g} um")
         for role, drain in drains.items():
@@ -220,6 +222,7 @@ def extract_mos(folder, kind):
         table["vt_v"].append(thresholds)
 
         table["idsat_a_per_um"].append(np.abs(current("i", index))[0, rows] / width)
+        table["idhalf_a_per_um"].append(np.abs(current("h", index))[0, rows] / width)
 
         # Add the overlap terms, which the operating-point cgg leaves out
         capacitor = inner(f"Xc{index}", kind)
@@ -444,6 +447,12 @@ class DeviceTable:
         self._device(kind)
         finger = self._finger("idsat", w, nf)
         return self._lookup(kind, "idsat_a_per_um", finger, self._within("idsat", "vgs (V)", vgs, "vgs_v")) * w
+
+    def idhalf(self, kind, w, nf, vgs):
+        """Drain current (A) at VDS = vdd / 2 and VSB = 0."""
+        self._device(kind)
+        finger = self._finger("idhalf", w, nf)
+        return self._lookup(kind, "idhalf_a_per_um", finger, self._within("idhalf", "vgs (V)", vgs, "vgs_v")) * w
 
     def cgg(self, kind, w, nf, vgs):
         """Total gate capacitance (F) at VDS = VSB = 0."""

@@ -52,6 +52,16 @@ def _size(record, group, name, keys):
     return values
 
 
+def diffusion(width, fingers):
+    """Drain and source areas (um2) and perimeters (um) of a device drawn as fingers."""
+    finger = width / fingers
+    drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
+    return {
+        "ad": drains * finger * DIFFUSION_UM, "as": sources * finger * DIFFUSION_UM,
+        "pd": 2 * drains * (finger + DIFFUSION_UM), "ps": 2 * sources * (finger + DIFFUSION_UM),
+    }
+
+
 def mos_line(record, instance, nets, kind, name):
     """One MOS instance with the junction areas and perimeters of its fingers."""
     if kind not in MODELS:
@@ -60,12 +70,7 @@ def mos_line(record, instance, nets, kind, name):
     width, length, fingers = size["w"], size["l"], int(size["nf"])
     if fingers != size["nf"]:
         raise DesignError(f"devices.{name}.nf must be a whole number")
-    finger = width / fingers
-    drains, sources = (fingers + 1) // 2, (fingers + 2) // 2
-    geometry = {
-        "ad": drains * finger * DIFFUSION_UM, "as": sources * finger * DIFFUSION_UM,
-        "pd": 2 * drains * (finger + DIFFUSION_UM), "ps": 2 * sources * (finger + DIFFUSION_UM),
-    }
+    geometry = diffusion(width, fingers)
     words = [instance, nets, MODELS[kind], f"L={length:.10g}", f"W={width:.10g}", f"nf={fingers}"]
     words += [f"{key}={value:.6g}" for key, value in geometry.items()]
     return " ".join(words)

@@ -89,6 +89,22 @@ def test_ron_against_direct_run(table, tmp_path):
     assert table.ron(NFET, 28, 8, 1.4, 0) == pytest.approx(table.ron(NFET, 3.5, 1, 1.4, 0) / 8, rel=1e-9)
 
 
+def test_saturation_currents_against_direct_run(table, tmp_path):
+    # Drain current of a W = 3.5 um nfet at VGS 1.2 V, with VDS at vdd and at vdd / 2
+    vdd = table.corner["vdd"]
+    lines = ["Vg g 0 1.2", f"Vf f 0 {vdd}", f"Vh h 0 {vdd / 2}"]
+    lines.append(devices.mos_instance("Xf", "f g 0 0", NFET, 3.5))
+    lines.append(devices.mos_instance("Xh", "h g 0 0", NFET, 3.5))
+    lines += [".control", *WRDATA, "op", "wrdata sat.txt i(vf) i(vh)", ".endc"]
+    data = kit.read_columns(run(tmp_path, "sat", "\n".join(lines)) / "sat.txt")
+    full, half = -data["i(vf)"][0], -data["i(vh)"][0]
+    print(f"nfet W = 3.5 um at VGS 1.2 V: {full * 1e3:.3f} mA at vdd, table {table.idsat(NFET, 3.5, 1, 1.2) * 1e3:.3f} mA; "
+          f"{half * 1e3:.3f} mA at vdd / 2, table {table.idhalf(NFET, 3.5, 1, 1.2) * 1e3:.3f} mA")
+    assert table.idsat(NFET, 3.5, 1, 1.2) == pytest.approx(full, rel=0.03)
+    assert table.idhalf(NFET, 3.5, 1, 1.2) == pytest.approx(half, rel=0.03)
+    assert half < full
+
+
 def test_capacitances_against_ac(table, tmp_path):
     # Gate drive in inversion, drain drive of an off device, and two off drains of different AD and PD
     geometry = "ad=1.16 as=0.58 pd=5.16 ps=4.58"
