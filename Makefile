@@ -8,7 +8,7 @@ CELL := bsw_fast
 WIRING ?= designs/$(CELL).wiring.json
 VARIANT ?= cells/$(CELL)_wired.spice
 
-.PHONY: all netlist variant layout wiring tables test clean
+.PHONY: all netlist variant layout wiring tables equations test clean
 
 all: netlist variant layout
 
@@ -36,6 +36,11 @@ wiring:
 tables:
 	@echo "== tables: single-device ngspice runs in build/tables -> tables/"
 	$(PY) -m ottswitchsizer tables
+
+# Set each equation beside its static ngspice case at tt
+equations:
+	@echo "== equations: designs/$(CELL).json at tt"
+	$(PY) -m ottswitchsizer equations designs/$(CELL).json --corner tt
 
 # Keep both logs, so the pytest summary and the signoff verdict can be shown again
 test:

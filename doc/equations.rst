@@ -1,0 +1,166 @@
+Equations of bsw_fast, part 1
+=============================
+
+The sizing equations predict the figures of bsw_fast from its design record and the device table
+of one corner, without a full-switch simulation. Each is a sympy expression in
+``ottswitchsizer.equations``, evaluated with numpy and scipy, and each has a static ngspice case
+on the full switch netlist that it must match within 10 %. This part covers the on-resistance and
+settling, the charge sharing between Cb and the gate, the gate boost time and the refresh of Cb.
+Track distortion, charge injection, the cycles to a valid sample, and current and area follow in
+part 2.
+
+You compare the equations with their cases at one corner with ::
+
+    python -m ottswitchsizer equations designs/bsw_fast.json --corner tt
+
+which prints each prediction beside its case and the difference in %, and exits 1 when any
+difference is past 10 %. ``--only`` picks groups (ron, charge_sharing, boost, refresh,
+capacitance), and ``--step`` also compares the boost time with the step bench. A design record
+that lacks a device, a corner that the specification does not name, or a corner without a device
+table stops the command with exit 2 and one line.
+
+Device tables
+-------------
+
+The tables in tables/ come from single-device ngspice runs at tt, ss_1v62_125, ss_1v62_m40,
+ff_1v98_m40 and ff_1v98_125, written by ``make tables``. For nfet_01v8 and pfet_01v8 at
+L = 0.15 um they hold, against finger width, the on-resistance at VDS near 0 against VGS and VSB,
+the threshold against VSB, the drain current at VDS = vdd and at vdd / 2, the total gate
+capacitance against VGS, the off-state gate-drain capacitance, and the area, field-edge and
+gate-edge junction coefficients. nfet_01v8 in deep n-well uses the nfet's tables and adds the
+p-well to deep n-well junction. The MIM capacitance per area and its edge growth are there too.
+No coefficient in them is taken from a full-switch run.
+
+Charge sharing
+--------------
+
+In track the island of t, g and gi ends at vin + Vb. Charge is counted from the hold state, in
+which Cb holds vdd, g and gi sit at 0 V and t and mtg at vdd:
+
+.. math::
+
+   V_b = \frac{C_b V_{dd} + C_t (V_{dd} - v_{in}) + C_m (v_m - v_{in}) - C_{gnd} v_{in}
+               + Q_{hold} + Q_{fast} - Q_{leak}}{C_b + C_t + C_{gnd} + C_{ch} + C_m}
+
+=================  ==========================================================================
+symbol             meaning
+=================  ==========================================================================
+C_b                boost capacitor, from the MIM table
+C_t                t to vdd: the source junctions of Mc and Mtu on the well t
+C_m                island to mtg: the gates of Mt and M9 in inversion, the drains of Mtu and Mtp
+v_m                mtg in track, vin or the level Mtv passes, whichever is lower
+C_gnd              g and gi to fixed nodes: cascode drain junctions and overlaps
+C_ch               gates of Ms and Mi over their channels, averaged from 0 V to Vb
+Q_hold             charge on the island side of the gates that change state: the overlaps of Ms,
+                   Mi, Mt and M9, the channels of Mc and Mtp, and half the channels of Mp and Mpi,
+                   which are on in hold and off in track
+Q_fast             charge delivered through Mp and Mpi, from the start-of-track model
+Q_leak             charge returned from t through Mc and Mtp while t is above vdd and g is low,
+                   from the start-of-track model
+=================  ==========================================================================
+
+Every capacitance is averaged over its own swing from the table, and Vb is solved as a fixed
+point. The case runs a 10 ns hold, an ideal clock edge and a 4 ns track phase with a DC input, and
+reads v(g) - v(vin) at its end, at vin 0.4 V and 1.4 V. Both Vb and the loss vdd - Vb are judged.
+About 20 fC returns from Cb to vdd at every start of track, because b (and with it t) rises
+through Mi before Mt connects while Mc's gate is still low. That is about 15 % of the loss.
+
+The same comparison runs on tests/cases/design_cb_near_cg.json, a test design with a 7 um square
+Cb, about the size of the gate capacitance. There the equation gives Vb of 1.115 V at tt and
+vin 0.4 V against 1.113 V in ngspice, and a formula without the gate parasitics gives 1.8 V. The
+planted fault ``charge_sharing_parasitics`` drops them and must be caught by this comparison.
+
+On-resistance and settling
+--------------------------
+
+Ron of Ms is read from the table at VGS = Vb from the charge-sharing equation and VSB = 0, because
+the body of Ms follows vin through b. The settling error of a 1 V step is
+
+.. math::
+
+   \varepsilon = 100\,\% \cdot e^{-(T_{track} - T_{boost}) / \tau}, \qquad
+   \tau = (R_s + R_{on})(C_s + C_{out})
+
+The case draws 50 uA from vout late in the track phase and reads the change of v(vin) - v(vout),
+at vin 0.4 V, 0.9 V and 1.4 V. The probe agrees with a lone 28 um device at the same gate voltage
+within 2 %. Note that 1/gds from ngspice's operating point reads about 16 % lower, because it
+leaves out the series resistance of source and drain.
+
+Gate boost time
+---------------
+
+The boost time is taken from a reduced model of the start of track: the NAND, the two clock
+buffers, the NOR of the Mt gate clock, the pull-down of mtg through Mtn and Mtv, the fast-charge
+paths M7, Mp, M11 and Mpi, Mt, M9, Mc, Mtp, Mi, Mb and Cb, with each node's capacitance from the
+tables (gate-drain overlaps counted twice where the two nodes swing apart). Every device follows
+one law,
+
+.. math::
+
+   I = I_{sat}(V_{DS}) \tanh\frac{V_{DS}}{R_{on} I_{sat}(V_{DS})}, \qquad
+   I_{sat}(V_{DS}) = I_{half} + (I_{full} - I_{half}) \frac{V_{DS} - V_{dd}/2}{V_{dd}/2}
+
+with Ron, the threshold shift with VSB, and the currents at vdd / 2 and vdd from the table. The
+network is integrated with scipy from the 50 % point of the rising clock. Mt starts when mtg falls
+below t - abs(Vtp), and the boost time is the moment v(g) - vin reaches 90 % of its final value.
+The case is the track case at vin 1.4 V with ideal clock edges. At ss_1v62_m40 it is also compared
+once with the step bench on the schematic. The gate capacitance of Ms in the equation is checked
+against ngspice's operating point at the end of track (cgg plus the overlaps).
+
+Refresh
+-------
+
+In hold, Cb recharges from vdd through Mc, in parallel with Mtu and Mtp in series, and its bottom
+plate goes to vss through Mb:
+
+.. math::
+
+   D(T_{hold}) = D_0 \, e^{-T_{hold} / ((R_c + R_b) C_b)}
+
+The case starts the hold phase with Cb 0.2 V short of vdd and reads the deficit after 5.5 ns.
+The deficit then lies 4.7 time constants out, so 2 % on the time constant moves it by 10 %. The
+equation does not yet count the charge that the stack draws from t through Mt at hold entry
+(signoff/pending, refresh_hold_entry).
+
+Results
+-------
+
+``python -m ottswitchsizer equations designs/bsw_fast.json --corner C`` on commit ff85c57, and
+the boost time against the step bench with ``--only boost --step`` at ss_1v62_m40. The same
+comparisons run in tests/test_equations.py.
+
+==================  ============  ==========  ==========  ========
+case                corner        equation    ngspice     diff %
+==================  ============  ==========  ==========  ========
+ron_0v4 (ohm)       tt            28.89       28.83       +0.20
+ron_1v4 (ohm)       tt            29.32       29.24       +0.26
+vb_0v4 (V)          tt            1.698       1.694       +0.28
+loss_0v4 (V)        tt            0.1018      0.1065      -4.38
+loss_1v4 (V)        tt            0.1259      0.1300      -3.21
+boost_1v4 (ns)      tt            0.3582      0.3578      +0.12
+refresh (mV)        tt            1.717       1.913       -10.27
+ron_0v4 (ohm)       ss_1v62_125   46.12       44.30       +4.11
+ron_1v4 (ohm)       ss_1v62_125   47.07       44.98       +4.64
+loss_0v4 (V)        ss_1v62_125   0.08886     0.08878     +0.08
+loss_1v4 (V)        ss_1v62_125   0.1153      0.1105      +4.31
+boost_1v4 (ns)      ss_1v62_125   0.5439      0.5086      +6.95
+refresh (mV)        ss_1v62_125   8.12        8.813       -7.87
+ron_0v4 (ohm)       ss_1v62_m40   29.00       28.83       +0.58
+loss_0v4 (V)        ss_1v62_m40   0.08035     0.08366     -3.96
+loss_1v4 (V)        ss_1v62_m40   0.1029      0.1044      -1.42
+boost_1v4 (ns)      ss_1v62_m40   0.5426      0.5396      +0.55
+boost, step bench   ss_1v62_m40   0.5426      0.5465      -0.72
+refresh (mV)        ss_1v62_m40   6.373       7.074       -9.90
+ron_0v4 (ohm)       ff_1v98_m40   18.92       19.97       -5.24
+ron_1v4 (ohm)       ff_1v98_m40   19.08       20.18       -5.46
+loss_0v4 (V)        ff_1v98_m40   0.1218      0.1298      -6.15
+loss_1v4 (V)        ff_1v98_m40   0.1450      0.1550      -6.47
+boost_1v4 (ns)      ff_1v98_m40   0.2574      0.2552      +0.84
+refresh (mV)        ff_1v98_m40   0.2032      0.2374      -14.39
+==================  ============  ==========  ==========  ========
+
+Vb itself is within 0.6 % at every corner, Ron at 0.9 V differs by -5.44 % to +4.18 %, and the
+gate capacitance of Ms agrees with the operating point within 0.03 %. The refresh deficit misses
+at tt (-10.27 %) and at ff_1v98_m40 (-14.39 %), and both stay in signoff/pending as listed
+misses. The start-of-track model took 3.8 s of processor time for one input level at tt (one run on
+this machine), which part 2 must bring down before the optimiser calls it thousands of times.

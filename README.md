@@ -28,15 +28,21 @@ A missing key, a value that is not a number, a wrong unit or a value outside its
 
 `make wiring` writes designs/bsw_fast.wiring.json from the layout's extraction, and `make variant` writes cells/bsw_fast_wired.spice from it. The variant is never laid out or signed off.
 
-The hand sizing reads device tables from tables/, one JSON file for each of the corners tt, ss_1v62_125, ss_1v62_m40, ff_1v98_m40 and ff_1v98_125. They hold the on-resistance, threshold, saturation current and gate capacitance of nfet_01v8 and pfet_01v8 at L = 0.15 um against finger width, the junction coefficients of both, the p-well to deep n-well junction of an nfet in deep n-well and the MIM capacitor, all from single-device ngspice runs. The tables are committed. You write them again after a change of the kit or of the generator with
+The hand sizing reads device tables from tables/, one JSON file for each of the corners tt, ss_1v62_125, ss_1v62_m40, ff_1v98_m40 and ff_1v98_125. They hold the on-resistance, threshold, drain current at vdd and at vdd / 2, and gate capacitance of nfet_01v8 and pfet_01v8 at L = 0.15 um against finger width, the junction coefficients of both, the p-well to deep n-well junction of an nfet in deep n-well and the MIM capacitor, all from single-device ngspice runs. The tables are committed. You write them again after a change of the kit or of the generator with
 
     make tables
 
 which runs `python -m ottswitchsizer tables` in build/tables/ in a few seconds. In Python, `ottswitchsizer.devices.load_table("tt")` returns the table of a corner, and its methods (`ron`, `vt`, `idsat`, `cgg`, `cgd_off`, `junction`, `well`, `mim`) give values in SI units for a whole device, with widths and lengths in um. A value outside the grids of a table raises TableError rather than being extrapolated. Note that `junction` takes the gate width of the device as `gate_um`, because the kit gives the gate edge of a source or drain a sidewall capacitance several times that of the field edge (6.5 times in the nfet).
 
+The sizing equations of part 1 (on-resistance and settling, charge sharing, gate boost time and the refresh of Cb) read those tables. You set each of them beside its static ngspice case on the full switch netlist with
+
+    python -m ottswitchsizer equations designs/bsw_fast.json --corner tt
+
+which prints the prediction, the ngspice figure and the difference in %, and exits 1 when any difference is past 10 %. `make equations` runs it at tt. The guide "Equations of bsw_fast, part 1" in doc/ gives each equation, its case and the figures per corner.
+
 ## Requirements
 
-The project needs Python 3.11 or later with numpy and jinja2, and these tools on PATH:
+The project needs Python 3.11 or later with numpy, scipy, sympy and jinja2, and these tools on PATH:
 
 - ngspice 45
 - Magic and Netgen
@@ -49,7 +55,7 @@ Only a last line of `SIGNOFF PASS` from signoff means that a block is signed off
 
 ## Status
 
-bsw_fast has a transistor-level schematic, step, stress and dynamic testbenches over all 13 corners, and a layout that is clean in DRC and LVS. Its hold entry pulls the gate of Ms to vss through a cascoded stack from one clock edge, and it was sized on a schematic that carries the wiring capacitance of the latest extraction. On the extracted layout it meets SFDR, settling, supply current, the hold delay and its slope, and the junction row at every corner. It misses the boost time after extraction, the stress rows at the 1.98 V corners and, after extraction, the rail-tied stress rows at tt. signoff/pending lists every open row with the figure reached. You find the details in doc/: the block guide ("bsw_fast, the fast-charge bootstrapped switch", with the HD2 and wiring budgets), the first sizing, the results with the run that made them, the hold entry and its earlier attempts, the design review, the rail-overshoot record and the measured CI budget. bsw_conv is not built yet.
+bsw_fast has a transistor-level schematic, step, stress and dynamic testbenches over all 13 corners, and a layout that is clean in DRC and LVS. Its hold entry pulls the gate of Ms to vss through a cascoded stack from one clock edge, and it was sized on a schematic that carries the wiring capacitance of the latest extraction. On the extracted layout it meets SFDR, settling, supply current, the hold delay and its slope, and the junction row at every corner. It misses the boost time after extraction, the stress rows at the 1.98 V corners and, after extraction, the rail-tied stress rows at tt. signoff/pending lists every open row with the figure reached. You find the details in doc/: the block guide ("bsw_fast, the fast-charge bootstrapped switch", with the HD2 and wiring budgets), the first sizing, the results with the run that made them, the hold entry and its earlier attempts, the design review, the rail-overshoot record and the measured CI budget. The equations of on-resistance, charge sharing, boost time and refresh agree with their ngspice cases within 10 % at tt, ss_1v62_125, ss_1v62_m40 and ff_1v98_m40, except the refresh deficit at tt and ff_1v98_m40. bsw_conv is not built yet.
 
 ## Ports
 
