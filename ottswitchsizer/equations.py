@@ -1,6 +1,5 @@
 """Sizing equations of bsw_fast"""
 
-import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -52,7 +51,6 @@ TRACK_S = 4.5e-9
 HOLD_S = 5.5e-9
 BOOST_FRACTION = 0.9
 HELD_V = 0.9
-LN2 = math.log(2)
 
 
 class EquationError(Exception):
@@ -102,11 +100,6 @@ class Model:
     def vt(self, name, vsb=0.0):
         device = self.device(name)
         return float(self.table.vt(device.kind, device.w, device.nf, vsb))
-
-    def drive(self, name, series=1):
-        """Switching resistance of a gate's pull-up or pull-down, 3/4 vdd over the saturation current."""
-        device = self.device(name)
-        return series * 0.75 * self.vdd / float(self.table.idsat(device.kind, device.w, device.nf, self.vdd))
 
     def gate_charge(self, name, v0, v1):
         """Gate charge moved when VGS (VSG for a pfet) goes from v0 to v1; below 0 V the 0 V value holds."""
