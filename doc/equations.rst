@@ -111,22 +111,28 @@ Refresh
 -------
 
 In hold, Cb recharges from vdd through Mc, in parallel with Mtu and Mtp in series, and its bottom
-plate goes to vss through Mb:
+plate goes to vss through Mb. The refresh equation integrates that network (nodes t, b and mtg)
+with the same channel-current law as the boost time, from a known deficit over the 5.5 ns hold
+phase. For small deficits it decays with
 
 .. math::
 
-   D(T_{hold}) = D_0 \, e^{-T_{hold} / ((R_c + R_b) C_b)}
+   \tau = (R_c + R_b)\, C_b
 
-The case starts the hold phase with Cb 0.2 V short of vdd and reads the deficit after 5.5 ns.
-The deficit then lies 4.7 time constants out, so 2 % on the time constant moves it by 10 %. The
-equation does not yet count the charge that the stack draws from t through Mt at hold entry
-(signoff/pending, refresh_hold_entry).
+where R_c is Mc in parallel with Mtu and Mtp, and R_b is Mb, all at VGS = vdd. The case starts
+the hold phase with Cb 0.2 V short of vdd and reads the deficit after 5.5 ns. The deficit then
+lies 4 to 7 time constants out, so 1.5 % to 2.5 % on the time constant moves it by 10 %.
+
+In steady operation the deficit at the start of track settles at (vdd - Vb) k / (1 - k), with
+k = exp(-T_hold / tau). The equation does not yet count the charge that the stack draws from t
+through Mt at hold entry (signoff/pending, refresh_hold_entry).
 
 Results
 -------
 
-``python -m ottswitchsizer equations designs/bsw_fast.json --corner C`` on commit ff85c57, and
-the boost time against the step bench with ``--only boost --step`` at ss_1v62_m40. The same
+``python -m ottswitchsizer equations designs/bsw_fast.json --corner C`` on commit ff85c57 (the
+refresh rows with the network of commit REFRESHCOMMIT), and the boost time against the step bench
+with ``--only boost --step`` at ss_1v62_m40. The same
 comparisons run in tests/test_equations.py.
 
 ==================  ============  ==========  ==========  ========
@@ -138,29 +144,28 @@ vb_0v4 (V)          tt            1.698       1.694       +0.28
 loss_0v4 (V)        tt            0.1018      0.1065      -4.38
 loss_1v4 (V)        tt            0.1259      0.1300      -3.21
 boost_1v4 (ns)      tt            0.3582      0.3578      +0.12
-refresh (mV)        tt            1.717       1.913       -10.27
+refresh (mV)        tt            1.788       1.913       -6.53
 ron_0v4 (ohm)       ss_1v62_125   46.12       44.30       +4.11
 ron_1v4 (ohm)       ss_1v62_125   47.07       44.98       +4.64
 loss_0v4 (V)        ss_1v62_125   0.08886     0.08878     +0.08
 loss_1v4 (V)        ss_1v62_125   0.1153      0.1105      +4.31
 boost_1v4 (ns)      ss_1v62_125   0.5439      0.5086      +6.95
-refresh (mV)        ss_1v62_125   8.12        8.813       -7.87
+refresh (mV)        ss_1v62_125   8.407       8.813       -4.60
 ron_0v4 (ohm)       ss_1v62_m40   29.00       28.83       +0.58
 loss_0v4 (V)        ss_1v62_m40   0.08035     0.08366     -3.96
 loss_1v4 (V)        ss_1v62_m40   0.1029      0.1044      -1.42
 boost_1v4 (ns)      ss_1v62_m40   0.5426      0.5396      +0.55
 boost, step bench   ss_1v62_m40   0.5426      0.5465      -0.72
-refresh (mV)        ss_1v62_m40   6.373       7.074       -9.90
+refresh (mV)        ss_1v62_m40   6.769       7.074       -4.32
 ron_0v4 (ohm)       ff_1v98_m40   18.92       19.97       -5.24
 ron_1v4 (ohm)       ff_1v98_m40   19.08       20.18       -5.46
 loss_0v4 (V)        ff_1v98_m40   0.1218      0.1298      -6.15
 loss_1v4 (V)        ff_1v98_m40   0.1450      0.1550      -6.47
 boost_1v4 (ns)      ff_1v98_m40   0.2574      0.2552      +0.84
-refresh (mV)        ff_1v98_m40   0.2032      0.2374      -14.39
+refresh (mV)        ff_1v98_m40   0.2135      0.2374      -10.05
 ==================  ============  ==========  ==========  ========
 
 Vb itself is within 0.6 % at every corner, Ron at 0.9 V differs by -5.44 % to +4.18 %, and the
 gate capacitance of Ms agrees with the operating point within 0.03 %. The refresh deficit misses
-at tt (-10.27 %) and at ff_1v98_m40 (-14.39 %), and both stay in signoff/pending as listed
-misses. The start-of-track model took 3.8 s of processor time for one input level at tt (one run on
+at ff_1v98_m40 (-10.05 %), and stays in signoff/pending as a listed miss. The start-of-track model took 3.8 s of processor time for one input level at tt (one run on
 this machine), which part 2 must bring down before the optimiser calls it thousands of times.

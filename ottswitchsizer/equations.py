@@ -1,5 +1,6 @@
 """Sizing equations of bsw_fast"""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -14,7 +15,7 @@ Cb, Ct, Cgnd, Cch, Cm, vm = sp.symbols("C_b C_t C_gnd C_ch C_m v_m", real=True)
 Qhold, Qfast, Qleak = sp.symbols("Q_hold Q_fast Q_leak", real=True)
 Rs, Ron, Cs, Cout, Ttrack, Tboost = sp.symbols("R_s R_on C_s C_out T_track T_boost", positive=True)
 Vds, Isat, Ihalf = sp.symbols("V_ds I_sat I_half", real=True)
-D0, Thold, Rc, Rb, Cr = sp.symbols("D_0 T_hold R_c R_b C_r", real=True)
+Rc, Rb, Cr = sp.symbols("R_c R_b C_r", real=True)
 
 # Charge sharing: the island t, g and gi ends at vin + Vb. It starts from the hold state (Cb at vdd, g and gi
 # at 0 V, holding Qhold on the gates that change state), takes Qfast through the fast-charge paths and returns
@@ -31,17 +32,18 @@ SETTLING = 100 * sp.exp(-(Ttrack - Tboost) / TAU)
 SATURATION = Ihalf + (Isat - Ihalf) * (Vds - vdd / 2) / (vdd / 2)
 CHANNEL_CURRENT = SATURATION * sp.tanh(Vds / (Ron * SATURATION))
 
-# Refresh: the deficit left after a hold phase of recharge through Mc and Mb
-REFRESH = D0 * sp.exp(-Thold / ((Rc + Rb) * Cr))
+# Refresh: Cb recharges through the top-plate path and Mb, each device following the channel-current law;
+# the small-deficit time constant is the sum of their on-resistances times Cb
+REFRESH_TAU = (Rc + Rb) * Cr
 
 EXPRESSIONS = {"charge_sharing": CHARGE_SHARING, "settling": SETTLING, "boost_time": CHANNEL_CURRENT,
-               "refresh": REFRESH}
+               "refresh": CHANNEL_CURRENT, "refresh_tau": REFRESH_TAU}
 
 _charge_sharing = sp.lambdify((Cb, Ct, Cgnd, Cch, Cm, vdd, vin, vm, Qhold, Qfast, Qleak), CHARGE_SHARING, "numpy")
 _settling = sp.lambdify((Rs, Ron, Cs, Cout, Ttrack, Tboost), SETTLING, "numpy")
 saturation_current = sp.lambdify((Ihalf, Isat, Vds, vdd), SATURATION, "math")
 channel_current = sp.lambdify((Ihalf, Isat, Vds, vdd, Ron), CHANNEL_CURRENT, "math")
-_refresh = sp.lambdify((D0, Thold, Rc, Rb, Cr), REFRESH, "numpy")
+_time_constant = sp.lambdify((Rc, Rb, Cr), REFRESH_TAU, "numpy")
 
 DEVICES_USED = ("ms", "mi", "mb", "mt", "mc", "mp", "md", "m7", "mpi", "mdi", "m11", "m9", "mtv", "mtn", "mtu", "mtp",
                 "nand_p", "nand_n", "track_p", "track_n", "hold_p", "hold_n", "mtk_p", "mtk_n")
@@ -276,7 +278,8 @@ def refresh(model, deficit, hold_s=HOLD_S):
     """Deficit of Cb left after one hold phase, from a known deficit at its start.
 
     Cb recharges from vdd through Mc, and through Mtu and Mtp in series while mtk is low, and its bottom
-    plate goes to vss through Mb.
+    plate goes to vss through Mb. The network follows the channel-current law; the time constant of its
+    on-resistances is reported beside it.
     """
     m = model
     direct = m.ron("mc", m.vdd)
@@ -284,16 +287,20 @@ def refresh(model, deficit, hold_s=HOLD_S):
     r_c = direct * indirect / (direct + indirect)
     r_b = m.ron("mb", m.vdd)
     c_r = m.capacitor("cb")
-    end = float(_refresh(deficit, hold_s, r_c, r_b, c_r))
-    return {"deficit_end": end, "r_top": r_c, "r_mb": r_b, "tau_ns": (r_c + r_b) * c_r * 1e9}
+    try:
+        end = timeline.recharge(m, deficit, hold_s)
+    except RuntimeError as error:
+        raise EquationError(str(error)) from None
+    return {"deficit_end": end, "r_top": r_c, "r_mb": r_b, "tau_ns": float(_time_constant(r_c, r_b, c_r)) * 1e9}
 
 
 def cycle_deficit(model, vin_value, sharing=None, hold_s=HOLD_S):
-    """Deficit of Cb at the start of a track phase in steady operation, as a fixed point of one cycle.
+    """Deficit of Cb at the start of track in steady operation, from the track loss alone.
 
-    Cb gives up vdd - Vb to the island in track and gets back all but the refresh factor in hold. The
-    charge that lifts Mt's gate at hold entry comes from vdd through Mtu, not from Cb.
+    Cb gives up vdd - Vb in track and keeps the fraction k = exp(-T_hold / tau) of its deficit through the
+    hold phase, so the deficit settles at (vdd - Vb) k / (1 - k). The charge that the stack draws from t
+    at hold entry is not counted yet.
     """
     sharing = sharing or charge_sharing(model, vin_value)
-    factor = refresh(model, 1.0, hold_s)["deficit_end"]
-    return sharing["loss"] * factor / (1 - factor)
+    kept = math.exp(-hold_s / (refresh(model, 0.01, hold_s)["tau_ns"] * 1e-9))
+    return sharing["loss"] * kept / (1 - kept)

@@ -188,3 +188,33 @@ def simulate(model, vin, stop=STOP_S):
 def first_time(times, values, condition):
     hits = np.flatnonzero(condition(values))
     return float(times[hits[0]]) if hits.size else math.inf
+
+
+def recharge(model, deficit, hold_s):
+    """Cb's deficit after hold_s of recharge through Mc, Mtu with Mtp, and Mb, from a known deficit."""
+    m = model
+    vdd = m.vdd
+    devices = {name: Transistor(m, name, vdd) for name in ("mc", "mtu", "mtp", "mb")}
+    capacitance, cb = node_capacitances(m)
+
+    # Nodes t, b and mtg, with Cb between t and b; g sits at 0 V, hd at vdd and mtk at 0 V in hold
+    matrix = np.array([[capacitance["t"] + cb, -cb, 0.0],
+                       [-cb, capacitance["b"] + cb, 0.0],
+                       [0.0, 0.0, capacitance["mtg"]]])
+    inverse = np.linalg.inv(matrix)
+
+    def rates(time, state):
+        t, b, mtg = state
+        top = devices["mc"].current(0.0, vdd, t, t)
+        lift = devices["mtu"].current(0.0, vdd, mtg, t)
+        hold = devices["mtp"].current(0.0, mtg, t, t)
+        bottom = devices["mb"].current(vdd, b, 0.0, 0.0)
+        return inverse @ np.array([top + hold, -bottom, lift - hold])
+
+    start = [vdd - deficit, 0.0, vdd - deficit]
+    solution = integrate.solve_ivp(rates, (0.0, hold_s), start, method="LSODA", rtol=1e-8, atol=1e-10,
+                                   max_step=5e-12)
+    if not solution.success:
+        raise RuntimeError(f"recharge integration failed: {solution.message}")
+    t, b, _ = solution.y[:, -1]
+    return vdd - (t - b)

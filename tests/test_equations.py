@@ -84,8 +84,15 @@ def test_settling_and_refresh_by_hand():
     # 50 ohm with 25 ohm of source into 2 pF is 150 ps; 4 ns leaves exp(-26.67)
     value = equations._settling(25.0, 50.0, 2e-12, 0.0, 4.5e-9, 0.5e-9)
     assert value == pytest.approx(100 * math.exp(-4e-9 / 150e-12), rel=1e-9)
-    # 900 ohm into 1.265 pF over 5.5 ns
-    assert equations._refresh(0.2, 5.5e-9, 700.0, 200.0, 1.265e-12) == pytest.approx(0.2 * math.exp(-5.5 / 1.1385), rel=1e-6)
+    assert equations._time_constant(700.0, 200.0, 1.265e-12) == pytest.approx(1.1385e-9, rel=1e-9)
+
+    # A 1 mV deficit decays with the on-resistances' time constant; the network adds only its small node capacitances
+    model = equations.Model(record(), devices.load_table("tt"))
+    result = equations.refresh(model, 1e-3, 2e-9)
+    hand = 1e-3 * math.exp(-2.0 / result["tau_ns"])
+    print(f"deficit after 2 ns from 1 mV: network {result['deficit_end'] * 1e3:.4f} mV, by hand {hand * 1e3:.4f} mV")
+    assert result["deficit_end"] == pytest.approx(hand, rel=0.05)
+    assert result["deficit_end"] > hand
 
 
 def test_channel_current_limits():
