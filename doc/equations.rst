@@ -131,7 +131,7 @@ Results
 -------
 
 ``python -m ottswitchsizer equations designs/bsw_fast.json --corner C`` on commit ff85c57 (the
-refresh rows with the network of commit REFRESHCOMMIT), and the boost time against the step bench
+refresh rows with the network of commit 6240f80), and the boost time against the step bench
 with ``--only boost --step`` at ss_1v62_m40. The same
 comparisons run in tests/test_equations.py.
 
@@ -144,28 +144,28 @@ vb_0v4 (V)          tt            1.698       1.694       +0.28
 loss_0v4 (V)        tt            0.1018      0.1065      -4.38
 loss_1v4 (V)        tt            0.1259      0.1300      -3.21
 boost_1v4 (ns)      tt            0.3582      0.3578      +0.12
-refresh (mV)        tt            1.788       1.913       -6.53
+refresh (mV)        tt            1.785       1.913       -6.69
 ron_0v4 (ohm)       ss_1v62_125   46.12       44.30       +4.11
 ron_1v4 (ohm)       ss_1v62_125   47.07       44.98       +4.64
 loss_0v4 (V)        ss_1v62_125   0.08886     0.08878     +0.08
 loss_1v4 (V)        ss_1v62_125   0.1153      0.1105      +4.31
 boost_1v4 (ns)      ss_1v62_125   0.5439      0.5086      +6.95
-refresh (mV)        ss_1v62_125   8.407       8.813       -4.60
+refresh (mV)        ss_1v62_125   8.398       8.813       -4.71
 ron_0v4 (ohm)       ss_1v62_m40   29.00       28.83       +0.58
 loss_0v4 (V)        ss_1v62_m40   0.08035     0.08366     -3.96
 loss_1v4 (V)        ss_1v62_m40   0.1029      0.1044      -1.42
 boost_1v4 (ns)      ss_1v62_m40   0.5426      0.5396      +0.55
 boost, step bench   ss_1v62_m40   0.5426      0.5465      -0.72
-refresh (mV)        ss_1v62_m40   6.769       7.074       -4.32
+refresh (mV)        ss_1v62_m40   6.761       7.074       -4.43
 ron_0v4 (ohm)       ff_1v98_m40   18.92       19.97       -5.24
 ron_1v4 (ohm)       ff_1v98_m40   19.08       20.18       -5.46
 loss_0v4 (V)        ff_1v98_m40   0.1218      0.1298      -6.15
 loss_1v4 (V)        ff_1v98_m40   0.1450      0.1550      -6.47
 boost_1v4 (ns)      ff_1v98_m40   0.2574      0.2552      +0.84
-refresh (mV)        ff_1v98_m40   0.2135      0.2374      -10.05
+refresh (mV)        ff_1v98_m40   0.2131      0.2374      -10.23
 ==================  ============  ==========  ==========  ========
 
 Vb itself is within 0.6 % at every corner, Ron at 0.9 V differs by -5.44 % to +4.18 %, and the
 gate capacitance of Ms agrees with the operating point within 0.03 %. The refresh deficit misses
-at ff_1v98_m40 (-10.05 %), and stays in signoff/pending as a listed miss. The start-of-track model took 3.8 s of processor time for one input level at tt (one run on
+at ff_1v98_m40 (-10.23 %), and stays in signoff/pending as a listed miss. The start-of-track model took 3.8 s of processor time for one input level at tt (one run on
 this machine), which part 2 must bring down before the optimiser calls it thousands of times.
