@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ottswitchsizer import kit, netlist, readers
+from ottswitchsizer.cell import DesignError, from_record
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "equations"
@@ -78,8 +79,8 @@ def write_netlist(record, folder):
     path = Path(folder) / f"{record['cell']}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     try:
-        path.write_text(netlist.render(record))
-    except netlist.DesignError as error:
+        path.write_text(netlist.render(from_record(record)))
+    except DesignError as error:
         raise CaseError(str(error)) from None
     return path
 

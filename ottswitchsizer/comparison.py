@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ottswitchsizer import cases, devices, equations, kit, netlist
+from ottswitchsizer import cases, cell, devices, equations, kit
 
 TOLERANCE_PCT = 10.0
 RON_INPUTS = (0.4, 0.9, 1.4)
@@ -106,10 +106,10 @@ def check_record(record):
     needed = set(equations.DEVICES_USED)
     missing = sorted(needed - set(record["devices"]))
     if missing:
-        raise netlist.DesignError(f"the design record has no device {', '.join(missing)}")
+        raise cell.DesignError(f"the design record has no device {', '.join(missing)}")
     for name in ("cb", "cs"):
         if name not in record["capacitors"]:
-            raise netlist.DesignError(f"the design record has no capacitor '{name}'")
+            raise cell.DesignError(f"the design record has no capacitor '{name}'")
 
 
 def main(argv=None):
@@ -123,11 +123,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        record = netlist.load(args.design)
+        record = cell.read_record(args.design)
         check_record(record)
         kit.corner(args.corner)
         devices.load_table(args.corner)
-    except (netlist.DesignError, kit.KitError, devices.TableError) as error:
+    except (cell.DesignError, kit.KitError, devices.TableError) as error:
         print(f"equations: {args.design}: {error}", file=sys.stderr)
         return 2
 

@@ -12,7 +12,8 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from . import kit
-from .netlist import MIM, MODELS, mos_line
+from .cell import MODELS, Mos
+from .netlist import line
 
 ROOT = kit.ROOT
 TABLES = ROOT / "tables"
@@ -27,6 +28,7 @@ FAMILY = {"nfet_01v8": "nfet", "pfet_01v8": "pfet"}
 DNW = "nfet_01v8_dnw"
 KINDS = ("nfet_01v8", DNW, "pfet_01v8")
 LABELS = {"passive": f"{DNW} well diode and MIM"}
+MIM = MODELS["mim"]
 WELL_DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 
 LENGTH_UM = 0.15
@@ -91,8 +93,7 @@ def round_figures(values, digits=4):
 # Write the decks
 
 def mos_instance(instance, nets, kind, width, fingers=1):
-    record = {"devices": {"device": {"w": width, "l": LENGTH_UM, "nf": fingers}}}
-    return mos_line(record, instance, nets, FAMILY[kind], "device")
+    return line(Mos(instance, MODELS[FAMILY[kind]], *nets.split(), float(width), LENGTH_UM, fingers))
 
 
 def inner(instance, kind):

@@ -7,7 +7,7 @@ import numpy as np
 import sympy as sp
 from scipy import optimize
 
-from ottswitchsizer import netlist, timeline
+from ottswitchsizer import cell, timeline
 
 # Symbols
 vdd, vin, Vb = sp.symbols("vdd vin V_b", real=True)
@@ -68,7 +68,7 @@ class Device:
 
     @property
     def geometry(self):
-        return netlist.diffusion(self.w, self.nf)
+        return cell.diffusion(self.w, self.nf)
 
 
 class Model:

@@ -2,7 +2,6 @@
 
 import json
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -11,12 +10,12 @@ import numpy as np
 import pytest
 
 from ottswitchsizer import netlist
+from ottswitchsizer.cell import TOPOLOGY
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 DESIGN = "designs/bsw_fast.json"
 CELL = ROOT / "cells" / "bsw_fast.spice"
-TEMPLATE = ROOT / "ottswitchsizer" / "templates" / "bsw_fast.spice.j2"
 NS = 1e-9
 
 MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"}
@@ -47,13 +46,10 @@ def elements(text):
 
 
 def template_map():
-    text = TEMPLATE.read_text()
-    devices = dict(re.findall(r'mos\("(\w+)", "[\w ]+", "[np]fet", "(\w+)"\)', text))
-    capacitors = dict(re.findall(r'mim\("(\w+)", "[\w ]+", "(\w+)"\)', text))
-
-    # Fail on any call the patterns above miss, to avoid a device dropping out of the checks
-    assert len(devices) == text.count("mos("), "a mos() call in the template is not in the form the test reads"
-    assert len(capacitors) == text.count("mim("), "a mim() call in the template is not in the form the test reads"
+    devices, capacitors = {}, {}
+    for _, members in TOPOLOGY["bsw_fast"]:
+        for name, kind, _, entry in members:
+            (capacitors if kind == "mim" else devices)[name] = entry
     return devices, capacitors
 
 
