@@ -15,7 +15,7 @@ all: netlist variant layout
 netlist:
 	@echo "== netlist: designs/$(CELL).json -> cells/$(CELL).spice, benches/stress.sp"
 	$(PY) -m ottswitchsizer netlist designs/$(CELL).json
-	$(PY) -m ottswitchsizer stress-deck cells/$(CELL).spice -o benches/stress.sp
+	$(PY) -m ottswitchsizer stress-deck designs/$(CELL).json -o benches/stress.sp
 
 # Schematic with the lumped wiring of the latest extraction, for sizing before the layout is drawn
 variant:

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ottswitchsizer.stressgen import LOW_LEVEL, HIGH_LEVEL, SchematicError, net_vector, read_schematic
+from ottswitchsizer import cell
+from ottswitchsizer.stressgen import LOW_LEVEL, HIGH_LEVEL, boosted, check_cell, net_vector
 
 FULL_SCALE = HIGH_LEVEL - LOW_LEVEL
 LEVEL_TOLERANCE = 1e-3
@@ -255,14 +256,14 @@ def net_voltage(waves, net):
     return waves[vector]
 
 
-def analyse_stress(waves, schematic):
+def analyse_stress(waves, model):
     stresses = []
-    for device in schematic.devices:
+    for device in model.devices:
         gate = net_voltage(waves, device.gate)
         vgs = np.abs(gate - net_voltage(waves, device.source))
         vgd = np.abs(gate - net_voltage(waves, device.drain))
         i, j = int(np.argmax(vgs)), int(np.argmax(vgd))
-        stresses.append(DeviceStress(device.name, device.boosted,
+        stresses.append(DeviceStress(device.name.lower(), boosted(device),
                                      float(vgs[i]), float(waves.time[i]), float(vgd[j]), float(waves.time[j])))
     return stresses
 
@@ -282,7 +283,7 @@ def stress_report(waves, stresses, corner=None):
               ("_logic", [s for s in stresses if not s.boosted]))
     for suffix, group in groups:
         if not group:
-            raise ReadError(f"no{suffix.replace('_', ' ')} devices in the schematic")
+            raise ReadError(f"no{suffix.replace('_', ' ')} devices in the cell")
         for pair in ("vgs", "vgd"):
             lines.append(f"{pair}{suffix}_max_v = {getattr(worst(group, pair), pair):.4f}")
 
@@ -315,17 +316,22 @@ def main(argv=None):
     step.add_argument("run", help="run folder holding step.dat, or the file itself")
     stress = benches.add_parser("stress", help="gate stress of every MOS device from stress.dat")
     stress.add_argument("run", help="run folder holding stress.dat, or the file itself")
-    stress.add_argument("--schematic", required=True, help="schematic that the deck was generated from")
+    stress.add_argument("--design", required=True, help="design record that the deck was generated from")
     args = parser.parse_args(argv)
+
+    try:
+        model = check_cell(cell.load(args.design)) if args.bench == "stress" else None
+    except cell.DesignError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
 
     try:
         if args.bench == "step":
             lines = step_report(analyse_step(read_wrdata(data_file(args.run, "step.dat"))))
         else:
-            schematic = read_schematic(args.schematic)
             waves = read_wrdata(data_file(args.run, "stress.dat"))
-            lines = stress_report(waves, analyse_stress(waves, schematic), os.environ.get("SIGNOFF_CORNER"))
-    except (ReadError, SchematicError) as error:
+            lines = stress_report(waves, analyse_stress(waves, model), os.environ.get("SIGNOFF_CORNER"))
+    except ReadError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

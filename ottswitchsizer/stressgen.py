@@ -1,10 +1,11 @@
 # Stress deck generator
 
 import argparse
-import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
+
+from ottswitchsizer import cell
+from ottswitchsizer.cell import DesignError
 
 PORTS = ("vin", "vout", "clk", "en", "vdd", "vss")
 BENCH_NETS = ("vin", "vout", "clk", "en", "vdd", "0")
@@ -31,41 +32,28 @@ LOW_LEVEL = 0.4
 HIGH_LEVEL = 1.4
 
 
-class SchematicError(Exception):
-    pass
+def boosted(device):
+    return any(net in BOOSTED_NETS for net in device.nets)
 
 
-@dataclass(frozen=True)
-class Mos:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    body: str
-    model: str
-
-    @property
-    def nets(self):
-        return (self.drain, self.gate, self.source, self.body)
-
-    @property
-    def boosted(self):
-        return any(net in BOOSTED_NETS for net in self.nets)
+def mos_nets(model):
+    """Nets of the MOS devices as they first appear."""
+    found = []
+    for device in model.devices:
+        found += [net for net in device.nets if net not in found]
+    return found
 
 
-@dataclass(frozen=True)
-class Schematic:
-    cell: str
-    ports: tuple
-    devices: tuple
-
-    def nets(self):
-        seen = []
-        for device in self.devices:
-            for net in device.nets:
-                if net not in seen:
-                    seen.append(net)
-        return seen
+def check_cell(model):
+    """Refuse a cell that the stress bench can't drive or read."""
+    if tuple(model.ports) != PORTS:
+        raise DesignError(f"cell {model.name} has ports {' '.join(model.ports)}, expected {' '.join(PORTS)}")
+    if not model.devices:
+        raise DesignError(f"no MOS device in {model.name}")
+    missing = [net for net in REQUIRED_NETS if net not in mos_nets(model)]
+    if missing:
+        raise DesignError(f"no MOS terminal on net {', '.join(missing)} in {model.name}")
+    return model
 
 
 def net_vector(net):
@@ -75,102 +63,6 @@ def net_vector(net):
     if net in PORTS:
         return f"v({net})"
     return f"v({INSTANCE}.{net})"
-
-
-def logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-
-        # drop inline comments
-        line = re.split(r"\s[$;]", " " + line, maxsplit=1)[0].strip()
-        if not line:
-            continue
-
-        if line.startswith("+"):
-            if not lines:
-                raise SchematicError(f"line {number}: continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        else:
-            lines.append((number, line))
-    return lines
-
-
-def read_schematic(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SchematicError(f"{path}: cannot read schematic ({error.strerror})") from None
-
-    lines = logical_lines(text)
-    defined = {line.split()[1].lower() for _, line in lines
-               if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
-
-    # find the cell
-    start = next((i for i, (_, line) in enumerate(lines) if line.split()[0].lower() == ".subckt"), None)
-    if start is None:
-        raise SchematicError(f"{path}: no .subckt line")
-    header = lines[start][1].split()
-    if len(header) < 2:
-        raise SchematicError(f"{path}: line {lines[start][0]}: .subckt without a name")
-    cell = header[1].lower()
-    ports = []
-    for token in header[2:]:
-        if "=" in token or token.lower() == "params:":
-            break
-        ports.append(token.lower())
-    if tuple(ports) != PORTS:
-        raise SchematicError(f"{path}: cell {cell} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
-
-    # collect its MOS devices
-    devices = []
-    names = set()
-    ended = False
-    for number, line in lines[start + 1:]:
-        lower = line.lower()
-        if lower.startswith(".ends"):
-            ended = True
-            break
-        if lower.startswith(".subckt"):
-            raise SchematicError(f"{path}: line {number}: nested .subckt in {cell}")
-        if lower.startswith("m"):
-            raise SchematicError(f"{path}: line {number}: MOS {line.split()[0]} must be an X instance of a kit device")
-        if not lower.startswith("x"):
-            continue
-
-        tokens = re.sub(r"\s*=\s*", "=", lower).split()
-        positional = []
-        for token in tokens:
-            if "=" in token:
-                break
-            positional.append(token)
-        if len(positional) < 3:
-            raise SchematicError(f"{path}: line {number}: cannot read instance '{line}'")
-        name, model, terminals = positional[0], positional[-1], positional[1:-1]
-        if model in defined:
-            raise SchematicError(f"{path}: line {number}: {name} instantiates {model}, the cell must be flat")
-        if "fet" not in model:
-            continue
-        if len(terminals) != 4:
-            raise SchematicError(f"{path}: line {number}: MOS {name} has {len(terminals)} terminals, expected d g s b")
-        if name in names:
-            raise SchematicError(f"{path}: line {number}: device {name} defined twice")
-        names.add(name)
-        devices.append(Mos(name, *terminals, model))
-
-    if not ended:
-        raise SchematicError(f"{path}: no .ends for {cell}")
-    if not devices:
-        raise SchematicError(f"{path}: no MOS device in {cell}")
-
-    schematic = Schematic(cell, tuple(ports), tuple(devices))
-    missing = [net for net in REQUIRED_NETS if net not in schematic.nets()]
-    if missing:
-        raise SchematicError(f"{path}: no MOS terminal on net {', '.join(missing)} in {cell}")
-    return schematic
 
 
 def time_text(ps):
@@ -206,23 +98,23 @@ def level_points():
     return points
 
 
-def stress_deck(schematic, source, output="OUTPUT"):
+def stress_deck(model, source, output="OUTPUT"):
     first_step = STEP_FIRST_CYCLE * PERIOD_PS + INPUT_CHANGE_PS
     enable = [(0, 0), (ENABLE_RISE_PS, 0), (ENABLE_RISE_PS + EDGE_PS, "{vdd}"),
               (ENABLE_FALL_PS, "{vdd}"), (ENABLE_FALL_PS + EDGE_PS, 0)]
     window = [(0, 1), (first_step, 1), (first_step + EDGE_PS, 0)]
 
     vectors = []
-    for net in ("vdd",) + tuple(schematic.nets()):
+    for net in ["vdd", *mos_nets(model)]:
         vector = net_vector(net)
         if vector is not None and vector not in vectors:
             vectors.append(vector)
 
-    device_lines = [f"* {device.name} {' '.join(device.nets)} {device.model}" for device in schematic.devices]
+    device_lines = [f"* {device.name.lower()} {' '.join(device.nets)} {device.model}" for device in model.devices]
     instance = " ".join(BENCH_NETS)
 
     lines = [
-        f"{schematic.cell} stress bench: generated by ottswitchsizer.stressgen from {source}, do not edit",
+        f"{model.name} stress bench: generated by ottswitchsizer.stressgen from {source}, do not edit",
         f"* Regenerate with: python -m ottswitchsizer stress-deck {source} -o {output}",
         "",
         ".param vdd=1.8",
@@ -243,7 +135,7 @@ def stress_deck(schematic, source, output="OUTPUT"):
         "Bsrc vsrc 0 V = v(level) + v(window) * v(wave)",
         "Rs vsrc vin 25",
         "",
-        f"Xdut {instance} {schematic.cell}",
+        f"Xdut {instance} {model.name}",
         "",
         "* MOS devices of the cell (d g s b model)",
         *device_lines,
@@ -267,26 +159,26 @@ def stress_deck(schematic, source, output="OUTPUT"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ottswitchsizer stress-deck",
-                                     description="Write the stress bench of a cell from its schematic.")
-    parser.add_argument("schematic")
+                                     description="Write the stress bench of a cell from its design record.")
+    parser.add_argument("design", help="designs/CELL.json")
     parser.add_argument("-o", "--output", help="deck to write (default: standard output)")
     args = parser.parse_args(argv)
 
     try:
-        schematic = read_schematic(args.schematic)
-    except SchematicError as error:
+        model = check_cell(cell.load(args.design))
+    except DesignError as error:
         print(f"error: {error}", file=sys.stderr)
-        return 1
+        return 2
 
     output = Path(args.output).as_posix() if args.output else "OUTPUT"
-    deck = stress_deck(schematic, Path(args.schematic).as_posix(), output)
+    deck = stress_deck(model, Path(args.design).as_posix(), output)
     if args.output:
         try:
             Path(args.output).write_text(deck)
         except OSError as error:
             print(f"error: {args.output}: cannot write deck ({error.strerror})", file=sys.stderr)
             return 1
-        print(f"wrote {args.output}: {len(schematic.devices)} MOS devices, {len(schematic.nets())} nets")
+        print(f"wrote {args.output}: {len(model.devices)} MOS devices, {len(mos_nets(model))} nets")
     else:
         sys.stdout.write(deck)
     return 0

@@ -7,11 +7,12 @@ import csv
 import numpy as np
 import pytest
 
-from ottswitchsizer.stressgen import read_schematic
+from ottswitchsizer import cell
 from tests import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells" / "bsw_fast.spice"
+DESIGN = ROOT / "designs" / "bsw_fast.json"
 DECK = ROOT / "tests" / "cases" / "hold_entry.sp"
 PS = 1e-12
 
@@ -71,7 +72,7 @@ def hold_entry(corner, folder):
 
 
 def test_md_and_mb_share_one_gate_net():
-    devices = {device.name: device for device in read_schematic(CELL).devices}
+    devices = {device.name.lower(): device for device in cell.load(DESIGN).devices}
     assert devices["xmd"].gate == devices["xmb"].gate == devices["xmdi"].gate == "hd"
     assert devices["xmp"].gate == "vdd" and devices["xmp"].drain == "g" and devices["xmp"].source == devices["xmd"].drain
 

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from ottswitchsizer import readers
+from ottswitchsizer.cell import MODELS, Cell, Mos
 from tests.waves import figures, write_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -332,12 +333,11 @@ def test_step_bench_leaves_models_and_seeds_to_signoff():
 
 # stress reader
 
-STRESS_CELL = """\
-* stress reader test cell
-.subckt bsw_fast vin vout clk en vdd vss
-{devices}
-.ends bsw_fast
-"""
+NFET, PFET = MODELS["nfet"], MODELS["pfet"]
+
+
+def stress_cell(devices):
+    return Cell("bsw_fast", ("vin", "vout", "clk", "en", "vdd", "vss"), tuple(devices), ())
 
 
 def stress_run():
@@ -350,24 +350,24 @@ def stress_run():
             "v(xdut.b)": np.full_like(time, 0.9), "v(xdut.nd)": 1.8 - clk}
 
 
-def read_stress(tmp_path, capsys, devices, columns=None):
-    schematic = tmp_path / "cell.spice"
-    schematic.write_text(STRESS_CELL.format(devices="\n".join(devices)))
+def read_stress(tmp_path, capsys, monkeypatch, devices, columns=None):
+    # Hand the reader a small cell in place of the one the design record gives
+    monkeypatch.setattr(readers.cell, "load", lambda path: stress_cell(devices))
     write_wrdata(tmp_path / "stress.dat", columns or stress_run())
-    code = readers.main(["stress", str(tmp_path), "--schematic", str(schematic)])
+    code = readers.main(["stress", str(tmp_path), "--design", "small cell"])
     captured = capsys.readouterr()
     return code, figures(captured.out), captured
 
 
-SAMPLING = "XMs vin g vout b sky130_fd_pr__nfet_01v8 L=0.15 W=20"
-SWAPPED = "XMs vout g vin b sky130_fd_pr__nfet_01v8 L=0.15 W=20"
-RECHARGE = "XMc t g vdd t sky130_fd_pr__pfet_01v8 L=0.15 W=2"
-LOGIC = "XMl nd clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1"
+SAMPLING = Mos("XMs", NFET, "vin", "g", "vout", "b", 20.0, 0.15, 1)
+SWAPPED = Mos("XMs", NFET, "vout", "g", "vin", "b", 20.0, 0.15, 1)
+RECHARGE = Mos("XMc", PFET, "t", "g", "vdd", "t", 2.0, 0.15, 1)
+LOGIC = Mos("XMl", NFET, "nd", "clk", "vss", "vss", 1.0, 0.15, 1)
 
 
 def test_triangle_gate_gives_known_stress(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    code, found, captured = read_stress(tmp_path, capsys, [SAMPLING, RECHARGE, LOGIC])
+    code, found, captured = read_stress(tmp_path, capsys, monkeypatch, [SAMPLING, RECHARGE, LOGIC])
     assert code == 0
 
     # xms: gate peak 2.1 V at 4 ns against 0.1 V and 0.9 V, xmc: gate 0.02 V at the end against 1.8 V and 1.75 V
@@ -381,7 +381,7 @@ def test_triangle_gate_gives_known_stress(tmp_path, capsys, monkeypatch):
 
 def test_swapping_drain_and_source_swaps_the_figures(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    code, found, captured = read_stress(tmp_path, capsys, [SWAPPED, RECHARGE, LOGIC])
+    code, found, captured = read_stress(tmp_path, capsys, monkeypatch, [SWAPPED, RECHARGE, LOGIC])
     assert code == 0
     assert found["vgs_boosted_max_v"] == [pytest.approx(1.78, abs=1e-4)]
     assert found["vgd_boosted_max_v"] == [pytest.approx(2.0, abs=1e-4)]
@@ -390,13 +390,13 @@ def test_swapping_drain_and_source_swaps_the_figures(tmp_path, capsys, monkeypat
 
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
-def test_worst_device_is_named_in_either_order(tmp_path, capsys, order):
+def test_worst_device_is_named_in_either_order(tmp_path, capsys, monkeypatch, order):
     columns = stress_run()
     time = columns["time"]
     columns["v(xdut.na)"] = np.interp(time, [0, 2 * NS, 10 * NS], [0, 2.05, 0])
     columns["v(xdut.nb)"] = np.interp(time, [0, 6 * NS, 10 * NS], [0, 2.10, 0])
-    devices = [f"XM{name} vss n{name} vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1" for name in order]
-    code, found, captured = read_stress(tmp_path, capsys, [SAMPLING, RECHARGE] + devices, columns)
+    devices = [Mos(f"XM{name}", NFET, "vss", f"n{name}", "vss", "vss", 1.0, 0.15, 1) for name in order]
+    code, found, captured = read_stress(tmp_path, capsys, monkeypatch, [SAMPLING, RECHARGE] + devices, columns)
     assert code == 0
     for name in ("vgs_max_v", "vgd_max_v", "vgs_logic_max_v", "vgd_logic_max_v", "stress_xmb_v"):
         assert found[name] == [pytest.approx(2.10, abs=1e-4)]
@@ -407,7 +407,7 @@ def test_worst_device_is_named_in_either_order(tmp_path, capsys, order):
 
 
 @pytest.mark.parametrize("fault", ["net not in file", "missing t", "nan", "no rows", "no mos", "missing file"])
-def test_broken_stress_input_fails(tmp_path, capsys, fault):
+def test_broken_stress_input_fails(tmp_path, capsys, monkeypatch, fault):
     columns = stress_run()
     devices = [SAMPLING, RECHARGE, LOGIC]
     if fault == "net not in file":
@@ -420,11 +420,11 @@ def test_broken_stress_input_fails(tmp_path, capsys, fault):
     elif fault == "no rows":
         columns = {name: values[:0] for name, values in columns.items()}
     elif fault == "no mos":
-        devices = ["XCb t b sky130_fd_pr__cap_mim_m3_1 W=20 L=17 MF=1"]
-    code, found, captured = read_stress(tmp_path, capsys, devices, columns)
+        devices = []
+    code, found, captured = read_stress(tmp_path, capsys, monkeypatch, devices, columns)
     if fault == "missing file":
         (tmp_path / "stress.dat").unlink()
-        code = readers.main(["stress", str(tmp_path), "--schematic", str(tmp_path / "cell.spice")])
+        code = readers.main(["stress", str(tmp_path), "--design", "small cell"])
         captured = capsys.readouterr()
         found = figures(captured.out)
     assert code != 0
