@@ -29,7 +29,7 @@ layout:
 # Take the wiring from the layout's own capacitance extraction; run make layout first
 wiring:
 	@echo "== wiring: build/layout/extract/$(CELL).spice -> $(WIRING)"
-	$(PY) -m ottswitchsizer wiring build/layout/extract/$(CELL).spice --schematic cells/$(CELL).spice -o $(WIRING) \
+	$(PY) -m ottswitchsizer wiring build/layout/extract/$(CELL).spice --design designs/$(CELL).json -o $(WIRING) \
 		--from "the layout of designs/$(CELL).json at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
 
 # Device tables of the sizing corners from single-device runs; written into tables/ and committed

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from ottswitchsizer import cell
+
 # In track these nets all move with vin, so a capacitor among them adds no input-dependent charge to the
 # boosted island. Only capacitance to the other nets (supplies and logic) counts as ground capacitance.
 FOLLOWING = frozenset({"g", "gi", "t", "b", "mtg", "mtn", "vin", "vout"})
@@ -21,7 +23,7 @@ VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa
 
 
 class ParasiticsError(Exception):
-    """An extracted or schematic netlist can't be read."""
+    """An extracted netlist can't be read."""
 
 
 def spice_value(text):
@@ -115,30 +117,8 @@ def read(path):
     return Extraction(read_capacitors(path), path)
 
 
-def schematic_nets(path):
-    """Ports and instance nodes of the subcircuits in a schematic netlist."""
-    nets, seen = set(), False
-    for number, words in logical_lines(path):
-        head = words[0].lower()
-        positional = [word for word in words[1:] if "=" not in word]
-        if head == ".subckt":
-            if not positional:
-                raise ParasiticsError(f"{path}:{number}: .subckt without a name")
-            nets.update(positional[1:])
-            seen = True
-        elif head.startswith("x"):
-            nets.update(positional[:-1])
-        elif head.startswith("m"):
-            nets.update(positional[:4])
-        elif head[0] in "crlvid":
-            nets.update(positional[:2])
-    if not seen:
-        raise ParasiticsError(f"{path}: no .subckt")
-    return {net.lower() for net in nets}
-
-
 def wiring(extraction, known, nets=WIRING_NETS):
-    """Capacitors of the given nets to every net as [net, net, fF], with nets unknown to the schematic lumped
+    """Capacitors of the given nets to every net as [net, net, fF], with nets unknown to the cell lumped
     on vss, and the capacitance of each given net that was left out as too small."""
     # Lump, then round, so that many small pieces on one unknown net are kept together
     lumped = {}
@@ -166,7 +146,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ottswitchsizer wiring",
                                      description="Write the lumped wiring capacitors of an extracted netlist.")
     parser.add_argument("extracted", help="extracted SPICE netlist")
-    parser.add_argument("--schematic", required=True, help="schematic netlist, for example cells/bsw_fast.spice")
+    parser.add_argument("--design", required=True, help="design record of the cell, for example designs/bsw_fast.json")
     parser.add_argument("-o", "--output", required=True, help="wiring file to write (JSON)")
     parser.add_argument("--from", dest="origin", help="what the extraction is of, for example the layout and commit")
     parser.add_argument("--nets", default=",".join(WIRING_NETS),
@@ -179,10 +159,10 @@ def main(argv=None):
         if not nets:
             raise ParasiticsError(f"{args.extracted}: no net to write")
         extraction = read(args.extracted)
-        known = schematic_nets(args.schematic)
+        known = {net.lower() for net in cell.load(args.design).nets()}
         missing = [net for net in nets if net not in known]
         if missing:
-            raise ParasiticsError(f"{args.schematic}: no net {', '.join(missing)}")
+            raise ParasiticsError(f"{args.design}: no net {', '.join(missing)}")
         absent = [net for net in nets if net not in extraction.nets]
         if absent:
             raise ParasiticsError(f"{args.extracted}: no capacitor on net {', '.join(absent)}")
@@ -190,13 +170,13 @@ def main(argv=None):
         if not capacitors:
             raise ParasiticsError(f"{args.extracted}: every capacitor of {', '.join(nets)} is under "
                                   f"{WIRING_FLOOR_FF} fF")
-    except ParasiticsError as error:
+    except (ParasiticsError, cell.DesignError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 2
 
     # Write one capacitor a line
     origin = f"{args.origin}, " if args.origin else ""
-    source = f"{origin}{args.extracted} (nets not in {args.schematic} lumped on {LUMP})"
+    source = f"{origin}{args.extracted} (nets not in {args.design} lumped on {LUMP})"
     if not source.isprintable():
         print(f"wiring: {args.output}: the source must be one printable line", file=sys.stderr)
         return 2

@@ -6,14 +6,14 @@ from pathlib import Path
 
 import pytest
 
-from ottswitchsizer import layout, netlist, parasitics
+from ottswitchsizer import cell, layout, netlist, parasitics
 from ottswitchsizer.layout import LayoutError
 from ottswitchsizer.parasitics import ParasiticsError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FIXTURE = ROOT / "tests" / "fixtures" / "bsw_fast_extracted_tt.spice"
-SCHEMATIC = ROOT / "cells" / "bsw_fast.spice"
+DESIGN = ROOT / "designs" / "bsw_fast.json"
 FF = 1e-15
 
 
@@ -103,21 +103,10 @@ def test_fixture_matches_the_sign_off_figures():
 
 # Wiring file
 
-def test_schematic_nets():
-    nets = parasitics.schematic_nets(SCHEMATIC)
-    assert {"vin", "vout", "clk", "en", "vdd", "vss", "g", "gi", "t", "b", "mtg", "mtn", "yg", "mtkp"} <= nets
-    assert not any(net.startswith("sky130") for net in nets)
-
-
-def test_schematic_without_subcircuit_fails():
-    with pytest.raises(ParasiticsError, match=r"parasitics_ground.spice: no .subckt"):
-        parasitics.schematic_nets(CASES / "parasitics_ground.spice")
-
-
 def test_unknown_nets_are_lumped_on_vss():
     print("lumping parasitics_lump.spice")
     extraction = parasitics.read(CASES / "parasitics_lump.spice")
-    capacitors, dropped = parasitics.wiring(extraction, parasitics.schematic_nets(SCHEMATIC), ("g",))
+    capacitors, dropped = parasitics.wiring(extraction, set(cell.load(DESIGN).nets()), ("g",))
 
     # 2 + 1 + 0.5 fF on vss; 49 aF to vdd is under the floor and reported, 51 aF to t is kept
     assert capacitors == [["g", "t", 0.05], ["g", "vss", 3.5], ["g", "yg", 1.0]]
@@ -132,7 +121,7 @@ def run_wiring(tmp_path, *arguments):
 
 def test_wiring_command_feeds_the_netlist_writer(tmp_path, capsys):
     print("writing the wiring file of the sign-off fixture")
-    code, output = run_wiring(tmp_path, FIXTURE, "--schematic", SCHEMATIC, "--nets", "g,t")
+    code, output = run_wiring(tmp_path, FIXTURE, "--design", DESIGN, "--nets", "g,t")
     assert code == 0
     printed = capsys.readouterr().out
     assert re.search(r"^wiring: g: 25\.32 fF in all, 11\.29 fF to ground", printed, re.M)
@@ -156,12 +145,25 @@ def test_wiring_command_feeds_the_netlist_writer(tmp_path, capsys):
 @pytest.mark.parametrize("arguments, message", [
     (["absent.spice"], r"^wiring: \S*absent.spice: No such file"),
     (["parasitics_bad_value.spice"], r"^wiring: \S*parasitics_bad_value.spice:3: "),
-    (["parasitics_ground.spice", "--nets", "g,zz"], r"^wiring: \S*bsw_fast.spice: no net zz$"),
+    (["parasitics_ground.spice", "--nets", "g,zz"], r"^wiring: \S*bsw_fast.json: no net zz$"),
     (["parasitics_ground.spice", "--nets", "g,vdd"], r"^wiring: \S*parasitics_ground.spice: no capacitor on net vdd$"),
 ])
 def test_wiring_command_refuses_bad_input(tmp_path, capsys, arguments, message):
     print(f"wiring command on {arguments}, which must fail")
-    code, output = run_wiring(tmp_path, CASES / arguments[0], *arguments[1:], "--schematic", SCHEMATIC)
+    code, output = run_wiring(tmp_path, CASES / arguments[0], *arguments[1:], "--design", DESIGN)
+    assert code == 2
+    error = capsys.readouterr().err.strip()
+    assert len(error.splitlines()) == 1 and re.search(message, error)
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("design, message", [
+    ("absent.json", r"^wiring: \S*absent.json: \[Errno 2\] No such file"),
+    ("design_not_json.json", r"^wiring: \S*design_not_json.json: Expecting value"),
+])
+def test_wiring_command_refuses_a_bad_design(tmp_path, capsys, design, message):
+    print(f"wiring command with the design {design}, which must fail")
+    code, output = run_wiring(tmp_path, FIXTURE, "--design", CASES / design)
     assert code == 2
     error = capsys.readouterr().err.strip()
     assert len(error.splitlines()) == 1 and re.search(message, error)
