@@ -14,6 +14,8 @@ and run the tests and the sign-off with
 
 `make test` runs pytest and then `signoff run signoff/bsw_fast.toml`. It fails if a test fails or if signoff exits non-zero. The sign-off takes minutes, so you may want to run `python3 -m pytest -v` on its own while you work.
 
+The design record designs/bsw_fast.json holds the sizes only, and ottswitchsizer/cell.py holds the topology of the cell (every instance with its nets). The netlist writer, the stress testbench generator, the stress reader and the wiring command read the cell from these two through `ottswitchsizer.cell.load`, so none of them parses cells/bsw_fast.spice.
+
 The specification is a TOML file under specs/, with the unit of every number at the end of its key (for example `track_ns = 4.5`). You can check a specification and print its conditions and rows with
 
     python3 -m ottswitchsizer spec specs/sky130_100msps.toml
