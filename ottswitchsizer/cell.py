@@ -242,8 +242,8 @@ def instance(name, kind, nets, entry, record):
 def from_record(record, source="the design record"):
     check_record(record, source)
     name = record["cell"]
-    if name not in TOPOLOGY:
-        raise DesignError(f"{source}: no topology for cell '{name}', only for {', '.join(sorted(TOPOLOGY))}")
+    if not isinstance(name, str) or name not in TOPOLOGY:
+        raise DesignError(f"{source}: no topology for cell {name!r}, only for {', '.join(sorted(TOPOLOGY))}")
 
     # Size every instance in netlist order, so the first bad entry is the one reported
     devices, capacitors, groups = [], [], []

@@ -176,7 +176,7 @@ def main(argv=None):
 
     # Write one capacitor a line
     origin = f"{args.origin}, " if args.origin else ""
-    source = f"{origin}{args.extracted} (nets not in {args.design} lumped on {LUMP})"
+    source = f"{origin}{args.extracted} (nets not in the cell of {args.design} lumped on {LUMP})"
     if not source.isprintable():
         print(f"wiring: {args.output}: the source must be one printable line", file=sys.stderr)
         return 2

@@ -90,7 +90,8 @@ def test_bad_record_is_refused(case, message):
     (lambda record: record["devices"]["md"].update(nf=True), "devices.md.nf must be a positive number, not True"),
     (lambda record: record.update(devices=[1, 2]), "'devices' must map each name to a table of sizes"),
     (lambda record: record.update(cell="bsw_conv"), "no topology for cell 'bsw_conv'"),
-], ids=["zero width", "boolean fingers", "device list", "cell without topology"])
+    (lambda record: record.update(cell=["bsw_fast"]), r"no topology for cell \['bsw_fast'\]"),
+], ids=["zero width", "boolean fingers", "device list", "cell without topology", "cell name list"])
 def test_bad_entry_is_refused(change, message):
     record = committed_record()
     change(record)
