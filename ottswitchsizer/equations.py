@@ -47,7 +47,6 @@ _time_constant = sp.lambdify((Rc, Rb, Cr), REFRESH_TAU, "numpy")
 
 DEVICES_USED = ("ms", "mi", "mb", "mt", "mc", "mp", "md", "m7", "mpi", "mdi", "m11", "m9", "mtv", "mtn", "mtu", "mtp",
                 "nand_p", "nand_n", "track_p", "track_n", "hold_p", "hold_n", "mtk_p", "mtk_n")
-PFETS = {"mt", "mc", "m7", "m11", "m9", "mtu", "mtp", "logic_p", "nand_p", "track_p", "hold_p", "mtk_p"}
 SOURCE_OHM = 25.0
 TRACK_S = 4.5e-9
 HOLD_S = 5.5e-9
@@ -79,9 +78,20 @@ class Model:
         self.table = table
         self.vdd = float(table.corner["vdd"])
         self.devices = {}
-        for name, sizes in record.get("devices", {}).items():
-            kind = "pfet_01v8" if name in PFETS else "nfet_01v8_dnw" if name == "ms" else "nfet_01v8"
-            self.devices[name] = Device(name, kind, float(sizes["w"]), int(sizes["nf"]))
+
+        # Take each device's kind from the cell's topology; an nfet whose body is not vss sits in deep n-well
+        try:
+            built = cell.from_record(record)
+        except cell.DesignError as error:
+            raise EquationError(str(error)) from None
+        for _, group in cell.TOPOLOGY[built.name]:
+            for _, kind, nets, entry in group:
+                if kind == "mim" or entry in self.devices:
+                    continue
+                body = nets.split()[3]
+                table_kind = "pfet_01v8" if kind == "pfet" else "nfet_01v8" if body == "vss" else "nfet_01v8_dnw"
+                sizes = record["devices"][entry]
+                self.devices[entry] = Device(entry, table_kind, float(sizes["w"]), int(sizes["nf"]))
 
     def device(self, name):
         if name not in self.devices:
