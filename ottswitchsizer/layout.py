@@ -13,7 +13,7 @@ from ottswitchsizer.layout_geometry import LAMBDA, LayoutError, Rect
 from ottswitchsizer.layout_magic import (
     extract_capacitance, fixed_bbox, magic_figures, probe, run_magic, wiring_figures, write_tcl,
 )
-from ottswitchsizer.layout_place import Annealer, Arranger, cheapest, pieces_of
+from ottswitchsizer.layout_place import Annealer, Arranger, check_overlaps, cheapest, pieces_of
 from ottswitchsizer.layout_reader import read_netlist
 from ottswitchsizer.layout_rules import ANNEAL_MOVES, ANNEAL_MOVES_PER_PAIR, ROW_WIDTHS, SEEDS
 
@@ -71,6 +71,7 @@ def make_layout(netlist, build, width=None, run=True, source=None, budget=None):
     print(f"layout: {cell}: {len(devices)} devices; drawing each kind once to read its geometry", flush=True)
     shapes = probe(devices, folders["layout"] / f"{cell}_probe")
     plan = plan_layout(cell, ports, devices, shapes, None if width is None else int(round(width * 1000)))
+    check_overlaps(plan)
     gds = folders["gds"] / f"{cell}.gds"
     script = folders["layout"] / f"{cell}.tcl"
     script.write_text(write_tcl(plan, gds, source or Path(netlist).name))

@@ -33,6 +33,10 @@ class Rect:
     def touches(self, other):
         return self.x1 <= other.x2 and other.x1 <= self.x2 and self.y1 <= other.y2 and other.y1 <= self.y2
 
+    def overlaps(self, other):
+        """True if the two share area; rectangles that only meet at an edge do not."""
+        return self.x1 < other.x2 and other.x1 < self.x2 and self.y1 < other.y2 and other.y1 < self.y2
+
     @property
     def cx(self):
         return (self.x1 + self.x2) // 2

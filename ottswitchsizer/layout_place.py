@@ -1,5 +1,6 @@
 """Placement of the layout"""
 
+import itertools
 import math
 import random
 from dataclasses import dataclass, field
@@ -61,6 +62,31 @@ class Plan:
         boxes += [rect for _, rect in self.paint]
         boxes += [ring.centre.grown(ISLAND_NWELL_HALF) for ring in self.rings]
         return bound(boxes)
+
+
+def check_overlaps(plan):
+    """Raise if the outlines of two placed transistors, or of two placed capacitors, overlap. The capacitors lie
+    over the rows on metal3 and metal4, above the transistors' metal1, so a capacitor over a transistor is allowed."""
+    found = []
+    for first, second in itertools.combinations(plan.placed, 2):
+        if (first.device.kind == "mim") != (second.device.kind == "mim"):
+            continue
+        one, other = first.at(first.shape.outline), second.at(second.shape.outline)
+        if one.overlaps(other):
+            found.append((first.device.name, one, second.device.name, other))
+    if not found:
+        return
+
+    # Name the first pair and count the rest
+    first, one, second, other = found[0]
+    area = (min(one.x2, other.x2) - max(one.x1, other.x1)) * (min(one.y2, other.y2) - max(one.y1, other.y1))
+    more = f", and {len(found) - 1} more pairs overlap" if len(found) > 1 else ""
+    raise LayoutError(f"devices {first} and {second} overlap by {area / 1e6:.3f} um2 "
+                      f"({first} at {outline_text(one)}, {second} at {outline_text(other)}){more}")
+
+
+def outline_text(rect):
+    return f"({rect.x1 / 1000:g}, {rect.y1 / 1000:g}) to ({rect.x2 / 1000:g}, {rect.y2 / 1000:g}) um"
 
 
 def net_weight(net):

@@ -56,6 +56,27 @@ def test_record_naming_another_cell_exits_non_zero(tmp_path, capsys):
     assert "holds layout_small" in capsys.readouterr().err
 
 
+def test_overlapping_devices_stop_the_run(tmp_path, monkeypatch, capsys):
+    # Move XMp onto XMn in the chosen plan; the run must stop before it writes the script
+    plan_layout = layout.plan_layout
+
+    def overlapping_plan(*args, **kwargs):
+        plan = plan_layout(*args, **kwargs)
+        placed = {item.device.name: item for item in plan.placed}
+        target, moved = (item.at(item.shape.outline) for item in (placed["XMn"], placed["XMp"]))
+        placed["XMp"].x += target.x1 - moved.x1 + 100
+        placed["XMp"].y += target.y1 - moved.y1 + 100
+        return plan
+
+    monkeypatch.setattr(layout, "plan_layout", overlapping_plan)
+    code = layout.main([str(SMALL_RECORD), "--netlist", str(SMALL), "--build", str(tmp_path), "--script-only"])
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert code == 1
+    assert re.search(r"^layout: devices (XMn and XMp|XMp and XMn) overlap by ", error, re.M)
+    assert not (tmp_path / "layout" / "layout_small.tcl").exists()
+
+
 def test_small_layout_is_clean_and_written(small_build):
     build, report = small_build
     assert report["drc_total"] == 0

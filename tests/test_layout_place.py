@@ -6,7 +6,9 @@ import pytest
 
 from ottswitchsizer.layout_devices import Device, device_key
 from ottswitchsizer.layout_geometry import LayoutError, Rect
-from ottswitchsizer.layout_place import Annealer, Arranger, Piece, Plan, cheapest, island_overhead, stack_rows
+from ottswitchsizer.layout_place import (
+    Annealer, Arranger, Piece, Placed, Plan, check_overlaps, cheapest, island_overhead, stack_rows,
+)
 from ottswitchsizer.layout_rules import BLOCK_LIMIT, FEED_STEP, HEIGHT_COST, ISLAND_NWELL, OVER_COST, ROW_GAP, ROW_STEP
 
 
@@ -112,3 +114,45 @@ def test_annealing_repeats_with_its_seed():
     assert [[piece.members[0].name for piece in row] for row in first] == \
         [[piece.members[0].name for piece in row] for row in second]
     assert sorted(piece.members[0].name for row in first for piece in row) == sorted(d.name for d in devices)
+
+
+# Overlapping devices
+
+def placed(name, kind, x, y):
+    """A device with a 2 um by 1 um outline, or a capacitor with a 5 um square one, placed at (x, y)."""
+    if kind == "mim":
+        device = Device(name, "sky130_fd_pr__cap_mim_m3_1", "mim", ("t", "b"), 5000, 5000)
+        return Placed(device, SimpleNamespace(outline=Rect(0, 0, 5000, 5000)), x, y)
+    device = Device(name, f"sky130_fd_pr__{kind}_01v8", kind, ("d", "g", "s", "vss"), 1000, 150)
+    return Placed(device, SimpleNamespace(outline=Rect(-100, -100, 1900, 900)), x, y)
+
+
+def plan_of(*devices):
+    plan = Plan("overlap", [])
+    plan.placed.extend(devices)
+    return plan
+
+
+@pytest.mark.parametrize("kind", ["nfet", "mim"])
+def test_overlapping_devices_fail(kind):
+    # The second outline starts 5 nm inside the first one
+    width = 5000 if kind == "mim" else 2000
+    plan = plan_of(placed("XA", kind, 0, 0), placed("XN", "pfet", 0, 20000), placed("XB", kind, width - 5, 300))
+    print(f"checking two {kind} outlines that share a 5 nm strip")
+    with pytest.raises(LayoutError, match="devices XA and XB overlap") as error:
+        check_overlaps(plan)
+    print(f"refused: {error.value}")
+
+
+def test_every_overlapping_pair_is_counted():
+    plan = plan_of(*(placed(name, "nfet", 100 * index, 0) for index, name in enumerate(("XA", "XB", "XC"))))
+    with pytest.raises(LayoutError, match=r"devices XA and XB overlap .*, and 2 more pairs overlap$") as error:
+        check_overlaps(plan)
+    print(f"refused: {error.value}")
+
+
+def test_neighbours_and_a_capacitor_over_a_transistor_pass():
+    # Outlines that meet at an edge share no area; a capacitor over a transistor shares no layer with it
+    plan = plan_of(placed("XA", "nfet", 0, 0), placed("XB", "nfet", 2000, 0), placed("XC", "mim", 500, -2000))
+    check_overlaps(plan)
+    print(f"{len(plan.placed)} devices pass: two transistors side by side, a capacitor over both")
