@@ -29,17 +29,20 @@ def test_command_writes_the_script(tmp_path, capsys):
     assert code == 0
     assert (tmp_path / "layout" / "layout_small.tcl").is_file()
     assert "Magic was not run" in capsys.readouterr().out
+    print("the command wrote", tmp_path / "layout" / "layout_small.tcl")
 
 
 def test_unknown_model_exits_non_zero(tmp_path, capsys):
     code = layout.main([str(SMALL_RECORD), "--netlist", str(CASES / "layout_unknown_model.spice"), "--build", str(tmp_path)])
     assert code == 1
     assert "nokit_fet" in capsys.readouterr().err
+    print("an unknown model exits with status", code)
 
 
 def test_missing_design_record_exits_non_zero(tmp_path, capsys):
     assert layout.main([str(tmp_path / "absent.json"), "--build", str(tmp_path)]) == 1
     assert "absent.json" in capsys.readouterr().err
+    print("a missing design record exits with status 1")
 
 
 def test_design_record_without_cell_exits_non_zero(tmp_path, capsys):
@@ -47,6 +50,7 @@ def test_design_record_without_cell_exits_non_zero(tmp_path, capsys):
     record.write_text(json.dumps({"devices": {}}))
     assert layout.main([str(record), "--netlist", str(SMALL), "--build", str(tmp_path)]) == 1
     assert "names no cell" in capsys.readouterr().err
+    print("a design record without a cell exits with status 1")
 
 
 def test_record_naming_another_cell_exits_non_zero(tmp_path, capsys):
@@ -54,6 +58,7 @@ def test_record_naming_another_cell_exits_non_zero(tmp_path, capsys):
     record.write_text(json.dumps({"cell": "bsw_other"}))
     assert layout.main([str(record), "--netlist", str(SMALL), "--build", str(tmp_path)]) == 1
     assert "holds layout_small" in capsys.readouterr().err
+    print("a record naming another cell exits with status 1")
 
 
 def test_overlapping_devices_stop_the_run(tmp_path, monkeypatch, capsys):
@@ -84,6 +89,7 @@ def test_small_layout_is_clean_and_written(small_build):
     mag = Path(report["mag"]).read_text()
     ports = re.findall(r"^rlabel metal[23] (?:-?\d+ ){5}(\S+)\nport (\d+) ", mag, re.M)
     assert ports == [(port, str(index)) for index, port in enumerate(PORTS, 1)]
+    print(f"small layout: {report['drc_total']} DRC errors, ports {ports}")
 
 
 def test_small_layout_draws_the_netlist_sizes(small_build):
@@ -101,6 +107,7 @@ def test_small_layout_draws_the_netlist_sizes(small_build):
     # Capacitor: the MIM layer is W by L
     layers, _ = read_mag(build / "mag" / f"{cells['XC']}.mag")
     assert [(rect.width, rect.height) for rect in [bound(layers["mimcap"])]] == [(5000, 5000)]
+    print("small layout: every gate and the MIM layer have the netlist's sizes")
 
 
 def test_small_layout_puts_the_switch_in_deep_nwell(small_build):
@@ -114,6 +121,7 @@ def test_small_layout_puts_the_switch_in_deep_nwell(small_build):
               and island.x1 < int(x) * MAG_UNIT < island.x2 and island.y1 < int(y) * MAG_UNIT < island.y2]
     assert len(placed) == 4
     assert inside == ["XMs"]
+    print("small layout: devices in the deep n-well:", inside)
 
 
 def test_small_layout_ties_the_island_ring_to_the_supply(small_build):
@@ -125,6 +133,7 @@ def test_small_layout_ties_the_island_ring_to_the_supply(small_build):
     vias = [rect for rect in layers.get("via1", []) + layers.get("m2contact", [])
             if any(rect.x1 <= x <= rect.x2 and rect.y1 <= y <= rect.y2 for x, y in corners)]
     assert vias
+    print(f"small layout: {len(vias)} vias at the island ring's corners")
 
 
 def test_small_layout_size_is_magics(small_build):
@@ -135,6 +144,7 @@ def test_small_layout_size_is_magics(small_build):
     _, fixed = read_mag(build / "mag" / "layout_small.mag")
     assert (fixed.x1, fixed.y1) == (0, 0)
     assert 0 <= fixed.x2 - report["width_um"] * 1000 < 10 and 0 <= fixed.y2 - report["height_um"] * 1000 < 10
+    print(f"small layout: {width * 0.005:.3f} um by {height * 0.005:.3f} um in Magic and in the plan")
 
 
 def mag_labels(text):
@@ -177,6 +187,7 @@ def test_small_layout_straps_the_capacitor_to_the_vss_port_alone(small_build):
     cap, _ = read_mag(build / "mag" / f"{cells['XC']}.mag")
     plate = bound(cap["metal3"]).moved(x * MAG_UNIT, y * MAG_UNIT)
     assert any(rect.touches(plate) for layer, rect in joined if layer == "metal3")
+    print(f"small layout: the vss strap reaches the plate and goes down through {len(down)} vias under its label")
 
 
 def test_small_layout_joins_rails_to_spines_with_via_rows(small_build):
@@ -185,6 +196,7 @@ def test_small_layout_joins_rails_to_spines_with_via_rows(small_build):
     rows = [via for via in layers["via1"] if via.width == WIDE_SPINE_W - 2 * RAIL_VIA_MARGIN
             and via.height == WIDE_TRACK_W - 2 * RAIL_VIA_MARGIN]
     assert len(rows) >= 2
+    print(f"small layout: {len(rows)} rows of vias from the rails to the spines")
 
 
 def test_small_layout_labels_vdd_on_an_end_of_its_spine(small_build):
@@ -192,6 +204,7 @@ def test_small_layout_labels_vdd_on_an_end_of_its_spine(small_build):
     layer, label = mag_labels((build / "mag" / "layout_small.mag").read_text())["vdd"]
     assert layer == "metal2"
     assert (label.width, label.height) == (WIDE_SPINE_W, PAD_LONG)
+    print("small layout: vdd is labelled on", label)
 
 
 def test_small_layout_extracts_the_budgeted_nets(small_build, capsys):
@@ -203,12 +216,14 @@ def test_small_layout_extracts_the_budgeted_nets(small_build, capsys):
     printed = capsys.readouterr().out
     assert re.search(r"^layout: ground capacitance of clkb: [\d.]+ fF \(budget 1\.00 fF\) over budget$", printed, re.M)
     assert re.search(r"^layout: ground capacitance of out: [\d.]+ fF \(budget 1000\.00 fF\)$", printed, re.M)
+    print("small layout: budgeted nets extracted:", [net for net, *_ in report["wiring"]])
 
 
 def test_small_extraction_names_every_net(small_build):
     _, report = small_build
     extraction = parasitics.read(report["extraction"])
     assert extraction.nets == {"in", "out", "clk", "clkb", "vdd", "vss"}
+    print("small extraction nets:", sorted(extraction.nets))
 
 
 def test_small_extraction_keeps_the_substrate_apart_from_the_island(small_build):
@@ -217,3 +232,5 @@ def test_small_extraction_keeps_the_substrate_apart_from_the_island(small_build)
     extraction = parasitics.read(report["extraction"])
     assert extraction.pairs[("clk", "vss")] > 1e-15
     assert extraction.pairs.get(("clk", "out"), 0.0) < 0.1e-15
+    print(f"clk to vss {extraction.pairs[('clk', 'vss')] * 1e15:.3f} fF, "
+          f"clk to out {extraction.pairs.get(('clk', 'out'), 0.0) * 1e15:.4f} fF")

@@ -17,6 +17,7 @@ def test_close_stubs_of_one_net_share_a_pad(columns, vias, bars):
     builder.track_vias("n1", columns, 0)
     assert [rect.cx for layer, rect in builder.plan.paint if layer == "via1"] == vias
     assert [(rect.x1, rect.x2) for layer, rect in builder.plan.paint if layer == "metal2"] == bars
+    print(f"stubs at {columns}: vias at {vias}, bars {bars}")
 
 
 @pytest.mark.parametrize("shared, joined", [
@@ -30,3 +31,4 @@ def test_joined_wells_fill_the_gaps(shared, joined):
     # Neighbours sharing less than the 840 nm minimum well width put the whole run in one box
     wells = [Rect(0, 0, 2000, 2000), Rect(2300, shared - 2000, 4300, shared), Rect(4600, shared - 2000, 6600, shared)]
     assert [(rect.x1, rect.x2, rect.y1, rect.y2) for rect in joined_wells(wells)] == joined
+    print(f"wells sharing {shared} nm: {len(joined)} boxes")

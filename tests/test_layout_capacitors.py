@@ -27,6 +27,7 @@ def test_landing_keeps_off_another_mim_layer(pad_left, clear):
     second = site(6900, 3000, (pad_left + LANDING_M3 // 2, 1000), (11000, -3000))
     assert clear_of(second, [first]) is clear
     assert clear_of(first, [second]) is clear
+    print(f"landing from {pad_left} nm: clear {clear}")
 
 
 @pytest.mark.parametrize("pad_left, clear", [(7200, True), (7195, False)])
@@ -37,6 +38,7 @@ def test_landing_keeps_off_another_plate(pad_left, clear):
     second = site(8500, 3000, (pad_left + LANDING_M3 // 2, 1000), (12600, -3000))
     assert clear_of(second, [first]) is clear
     assert clear_of(first, [second]) is clear
+    print(f"landing from {pad_left} nm: clear {clear}")
 
 
 def strapped(strap_y, landing):
@@ -53,6 +55,7 @@ def test_landing_keeps_off_another_capacitors_strap(pad_bottom, clear):
     second = site(-3500, 7000, (-3000, pad_bottom + LANDING_M3 // 2), (-1000, 14000))
     assert clear_of(second, [first]) is clear
     assert clear_of(first, [second]) is clear
+    print(f"landing from {pad_bottom} nm: clear {clear}")
 
 
 def strap_builder():
@@ -76,6 +79,7 @@ def test_star_vias_keep_off_the_capacitor(capm_left, count):
     assert len(straps) == count
     for strap in straps:
         assert star_vias(builder.spines["vss"], strap).x2 == 1140
+    print(f"MIM layer from {capm_left} nm: {len(straps)} straps")
 
 
 @pytest.mark.parametrize("landing_top, heights", [(-440, [-40, 1500, 3040]), (-435, [1500, 3040])])
@@ -87,6 +91,7 @@ def test_strap_keeps_off_its_own_landing(landing_top, heights):
     straps = builder.straps(cap_shape(3000), 0, 0, builder.spines["vss"], (2000, track))
     assert [strap.y1 for strap in straps] == heights
     assert {(strap.x1, strap.x2) for strap in straps} == {(0, 2960 + TAB_OVERLAP)}
+    print(f"landing top at {landing_top} nm: straps at {[strap.y1 for strap in straps]}")
 
 
 def test_strap_reaches_a_plate_left_of_the_spine():
@@ -94,6 +99,7 @@ def test_strap_reaches_a_plate_left_of_the_spine():
     track = Track("out", 1, -10000, 500, 0, 0)
     straps = builder.straps(cap_shape(-8000), 0, 0, builder.spines["vss"], (-6000, track))
     assert {(strap.x1, strap.x2) for strap in straps} == {(-2960 - TAB_OVERLAP, WIDE_SPINE_W)}
+    print("strap to a plate left of the spine:", straps[0])
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -104,3 +110,4 @@ def test_largest_capacitor_on_a_supply_gets_the_strap(order):
     spines = {"vss": Rect(0, 0, 1200, 1000), "vdd": Rect(1360, 0, 2560, 1000)}
     assert strapped_capacitors(caps[::order], spines) == {"XCb"}
     assert strapped_capacitors(caps[::order], {}) == set()
+    print("strapped:", strapped_capacitors(caps[::order], spines))

@@ -22,6 +22,7 @@ def test_cheapest_plan_in_either_order():
     wide.wire("n1", 10)
     for plans in ([cheap, dear, wide], [wide, dear, cheap]):
         assert cheapest(plans).cell == "cheap"
+    print("cheapest plan within the block limit:", cheapest([cheap, dear, wide]).cell)
 
 
 def test_cheapest_falls_back_to_the_smallest_area():
@@ -34,6 +35,7 @@ def test_cheapest_falls_back_to_the_smallest_area():
     assert cheapest([large, small]).cell == "small"
     with pytest.raises(LayoutError, match="no plan"):
         cheapest([])
+    print("beyond the block limit, the smallest plan:", cheapest([small, large]).cell)
 
 
 def test_wiring_matches_a_hand_count():
@@ -44,6 +46,7 @@ def test_wiring_matches_a_hand_count():
     plan.wire("vdd", 2000)
     plan.wire("n1", 500)
     assert plan.wiring == pytest.approx(6600)
+    print(f"weighted wiring {plan.wiring:g} nm")
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -62,6 +65,7 @@ def test_deep_nwell_keeps_clear_of_every_nwell_in_its_row(reverse):
     else:
         lefts = dict((device.name, x) for device, x in Arranger(shapes).row(pieces)[0])
         assert lefts["XI"] - overhead == 2000 + ISLAND_NWELL
+    print("left edges:", lefts)
 
 
 def test_deep_nwell_keeps_clear_of_nwell_two_rows_away():
@@ -70,6 +74,7 @@ def test_deep_nwell_keeps_clear_of_nwell_two_rows_away():
     assert tops[0] == 8000 and tops[1] == 8000 + ROW_GAP + 2000
     assert tops[2] - 2000 == 8000 + ISLAND_NWELL
     assert bases == [0, 8000, tops[1], tops[2]]
+    print(f"row tops {tops}, channel bottoms {bases}")
 
 
 class FixedArranger:
@@ -103,6 +108,7 @@ def test_placement_cost_matches_a_hand_count():
     # A row 500 nm over the width costs OVER_COST per nm
     rows = [[pieces[0], pieces[1], pieces[2]]]
     assert annealer.cost(rows) == 1500 + OVER_COST * 1500 + HEIGHT_COST * 2000
+    print(f"placement cost of one over-wide row: {annealer.cost(rows):g}")
 
 
 def test_annealing_repeats_with_its_seed():
@@ -114,6 +120,7 @@ def test_annealing_repeats_with_its_seed():
     assert [[piece.members[0].name for piece in row] for row in first] == \
         [[piece.members[0].name for piece in row] for row in second]
     assert sorted(piece.members[0].name for row in first for piece in row) == sorted(d.name for d in devices)
+    print("rows of seed 7:", [[piece.members[0].name for piece in row] for row in first])
 
 
 # Overlapping devices

@@ -22,6 +22,7 @@ def test_reads_ports_and_sizes():
     sizes = {device.name: (device.w, device.l, device.nf) for device in devices}
     assert sizes == {"XMn": (2000, 150, 2), "XMp": (1000, 150, 1), "XMs": (3000, 500, 2), "XC": (5000, 5000, 1)}
     assert [device.nets for device in devices if device.name == "XC"] == [("out", "vss")]
+    print(f"{cell}: ports {ports}, sizes {sizes}")
 
 
 @pytest.mark.parametrize("case, message", [
@@ -38,14 +39,17 @@ def test_reads_ports_and_sizes():
 def test_bad_netlist_fails(case, message):
     with pytest.raises(LayoutError, match=re.escape(message)):
         read_netlist(CASES / case)
+    print(f"{case} refused: {message}")
 
 
 def test_sizes_just_within_limits_pass():
     devices = {device.name: device for device in read_netlist(CASES / "layout_limits_within.spice")[2]}
     assert "w 0.5 l 0.15 nf 2 " in gencell_args(devices["XMa"])
     assert "w 0.42 l 0.15 nf 2 " in gencell_args(devices["XMb"])
+    print("sizes at the limits pass:", sorted(devices))
 
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(LayoutError, match="absent.spice"):
         read_netlist(tmp_path / "absent.spice")
+    print("a missing netlist is refused")

@@ -21,6 +21,7 @@ def test_stubs_at_spacing_limit():
         with pytest.raises(LayoutError, match="closer than 400 nm"):
             check_stubs(pins)
     check_stubs([terminal("a", 0), terminal("a", 200)])
+    print("stubs 400 nm apart pass, 395 nm apart fail")
 
 
 def entry(net, below=(), above=()):
@@ -47,6 +48,7 @@ def test_pin_from_below_lies_under_pin_from_above_in_its_column(order, column, a
     entries = {key: parts[key] for key in order}
     tracks = assign_tracks(entries, set())
     assert (track_of(tracks, entries, 0, "below") < track_of(tracks, entries, column, "above")) is a_lower
+    print(f"order {order}, column {column}: tracks {tracks}")
 
 
 def test_cycle_is_broken_with_a_jog():
@@ -59,18 +61,21 @@ def test_cycle_is_broken_with_a_jog():
     assert low < middle < high
     jog = entries["a<"].jogs
     assert jog == entries["a>"].jogs and len(jog) == 1 and 300 + 400 <= jog[0] <= 2000 - 400
+    print(f"tracks {tracks}, jog at {jog[0]} nm")
 
 
 def test_cycle_without_free_column_fails():
     entries = {"a": entry("a", below=[0], above=[500]), "b": entry("b", below=[750], above=[250])}
     with pytest.raises(LayoutError, match="no jog breaks"):
         assign_tracks(entries, set())
+    print("a cycle without a free column is refused")
 
 
 def test_rail_below_another_net_fails():
     entries = {"vss": entry("vss", above=[0]), "a": entry("a", below=[100])}
     with pytest.raises(LayoutError, match="lowest track"):
         assign_tracks(entries, set(), ["vss"])
+    print("a rail that can't be lowest is refused")
 
 
 def test_free_columns_and_nearest_in_either_order():
@@ -82,3 +87,4 @@ def test_free_columns_and_nearest_in_either_order():
     assert nearest(free, 520, 520) == (900, 380)
     assert nearest(free, 50, 950) == (50, 0)
     assert nearest([], 0, 0) is None
+    print("free columns and nearest points match a hand count")
