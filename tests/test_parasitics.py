@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ottswitchsizer import layout, layout_magic, netlist, parasitics
+from ottswitchsizer import layout, netlist, parasitics
 from ottswitchsizer.layout import LayoutError
 from ottswitchsizer.parasitics import ParasiticsError
 
@@ -238,7 +238,7 @@ def test_extraction_of_a_missing_cell_fails(tmp_path):
 
 
 def test_extraction_without_output_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(layout_magic, "run_magic", lambda script, folder, marker: "EXTRACT-DONE\n")
+    monkeypatch.setattr("ottswitchsizer.layout_magic.run_magic", lambda script, folder, marker: "EXTRACT-DONE\n")
     with pytest.raises(LayoutError, match="did not write"):
         layout.extract_capacitance(tmp_path / "any.gds", "parasitics_plate", tmp_path / "extract")
 
