@@ -1,7 +1,6 @@
 """Switch layout generator"""
 
 import argparse
-import json
 import math
 import sys
 import time
@@ -14,7 +13,8 @@ from ottswitchsizer.layout_magic import (
     extract_capacitance, fixed_bbox, magic_figures, probe, run_magic, wiring_figures, write_tcl,
 )
 from ottswitchsizer.layout_place import Annealer, Arranger, check_overlaps, cheapest, pieces_of
-from ottswitchsizer.layout_reader import read_netlist
+from ottswitchsizer import cell as cellmodel
+from ottswitchsizer.layout_reader import from_cell
 from ottswitchsizer.layout_rules import ANNEAL_MOVES, ANNEAL_MOVES_PER_PAIR, ROW_WIDTHS, SEEDS
 
 
@@ -60,9 +60,8 @@ def read_budget(record, path, nets):
     return dict(budget)
 
 
-def make_layout(netlist, build, width=None, run=True, source=None, budget=None):
+def make_layout(cell, ports, devices, build, width=None, run=True, source=None, budget=None):
     """Probe, plan, write and run the layout script, then extract the budgeted nets; return a summary."""
-    cell, ports, devices = read_netlist(netlist)
     build = Path(build).resolve()
     folders = {name: build / name for name in ("layout", "mag", "gds")}
     for folder in folders.values():
@@ -74,7 +73,7 @@ def make_layout(netlist, build, width=None, run=True, source=None, budget=None):
     check_overlaps(plan)
     gds = folders["gds"] / f"{cell}.gds"
     script = folders["layout"] / f"{cell}.tcl"
-    script.write_text(write_tcl(plan, gds, source or Path(netlist).name))
+    script.write_text(write_tcl(plan, gds, source or cell))
     outline = plan.outline
     report = {"cell": cell, "script": str(script), "devices": len(devices), "rows": plan.rows,
               "tracks": plan.tracks, "spines": plan.spines, "wiring_um": plan.wiring / 1000,
@@ -144,7 +143,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ottswitchsizer layout",
                                      description="Write a cell's layout as a Magic script and run it.")
     parser.add_argument("design", help="design record, for example designs/bsw_fast.json")
-    parser.add_argument("--netlist", help="schematic to lay out (default: cells/CELL.spice beside the design folder)")
     parser.add_argument("--build", help="build folder (default: build/ beside the design folder)")
     parser.add_argument("--width", type=float, help="row width in um (default: the one giving the least area)")
     parser.add_argument("--script-only", action="store_true", help="write the script without running it")
@@ -153,20 +151,17 @@ def main(argv=None):
     started = time.monotonic()
     try:
         try:
-            record = json.loads(Path(args.design).read_text())
-        except (OSError, json.JSONDecodeError) as error:
-            raise LayoutError(f"{args.design}: {error}") from None
-        if not isinstance(record, dict) or not isinstance(record.get("cell"), str):
-            raise LayoutError(f"{args.design}: the design record names no cell")
+            model = cellmodel.load(args.design)
+            record = cellmodel.read_record(args.design)
+        except cellmodel.DesignError as error:
+            raise LayoutError(str(error)) from None
         root = Path(args.design).resolve().parent.parent
-        netlist = Path(args.netlist) if args.netlist else root / "cells" / f"{record['cell']}.spice"
         build = Path(args.build) if args.build else root / "build"
-        cell, _, devices = read_netlist(netlist)
-        if cell != record["cell"]:
-            raise LayoutError(f"{netlist} holds {cell}, the design record names {record['cell']}")
+        design = Path(args.design).resolve()
+        source = str(design.relative_to(root)) if design.is_relative_to(root) else str(design)
+        cell, ports, devices = from_cell(model, source)
         budget = read_budget(record, args.design, {net for device in devices for net in device.nets})
-        source = netlist.resolve().relative_to(root) if netlist.resolve().is_relative_to(root) else netlist
-        report = make_layout(netlist, build, args.width, run=not args.script_only, source=str(source),
+        report = make_layout(cell, ports, devices, build, args.width, run=not args.script_only, source=source,
                              budget=budget)
     except LayoutError as error:
         print(f"layout: {error}", file=sys.stderr)

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from ottswitchsizer import cell, cli, layout, netlist, stressgen
+from ottswitchsizer import cell, cli, layout_reader, netlist, stressgen
 from ottswitchsizer.cell import DesignError
+from tests.layout_netlists import read_netlist
 from tests.waves import figures
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,11 +55,11 @@ def test_sizes_and_junctions_by_hand():
 
 
 def test_layout_devices_match_the_layout_reader():
-    print("comparing layout_devices() with layout.read_netlist of the committed netlist")
+    print("comparing the layout generator's devices of the model with the committed netlist")
     model = cell.load(DESIGN)
-    name, ports, devices = layout.read_netlist(CELL)
+    name, ports, devices = read_netlist(CELL)
     assert (name, tuple(ports)) == (model.name, model.ports)
-    assert [layout.Device(**entry) for entry in model.layout_devices()] == devices
+    assert layout_reader.from_cell(model)[2] == devices
 
 
 # bad design records

@@ -10,33 +10,36 @@ from ottswitchsizer import layout, parasitics
 from ottswitchsizer.layout_devices import read_mag
 from ottswitchsizer.layout_geometry import MAG_UNIT, Rect, bound
 from ottswitchsizer.layout_rules import ISLAND_TAP_TO_DNW, PAD_LONG, RAIL_VIA_MARGIN, WIDE_SPINE_W, WIDE_TRACK_W
+from tests.layout_netlists import read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SMALL = CASES / "layout_small.spice"
-SMALL_RECORD = CASES / "layout_small.json"
+DESIGN = ROOT / "designs" / "bsw_fast.json"
 PORTS = ["in", "out", "clk", "vdd", "vss"]
 
 
 @pytest.fixture(scope="module")
 def small_build(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    return build, layout.make_layout(SMALL, build, budget={"clkb": 1.0, "out": 1000.0})
+    return build, layout.make_layout(*read_netlist(SMALL), build, budget={"clkb": 1.0, "out": 1000.0})
 
 
 def test_command_writes_the_script(tmp_path, capsys):
-    code = layout.main([str(SMALL_RECORD), "--netlist", str(SMALL), "--build", str(tmp_path), "--script-only"])
+    code = layout.main([str(DESIGN), "--build", str(tmp_path), "--script-only"])
     assert code == 0
-    assert (tmp_path / "layout" / "layout_small.tcl").is_file()
+    script = tmp_path / "layout" / "bsw_fast.tcl"
+    assert script.is_file()
+    assert "from designs/bsw_fast.json" in script.read_text()
     assert "Magic was not run" in capsys.readouterr().out
-    print("the command wrote", tmp_path / "layout" / "layout_small.tcl")
+    print("the command wrote", script)
 
 
-def test_unknown_model_exits_non_zero(tmp_path, capsys):
-    code = layout.main([str(SMALL_RECORD), "--netlist", str(CASES / "layout_unknown_model.spice"), "--build", str(tmp_path)])
+def test_record_without_a_device_exits_non_zero(tmp_path, capsys):
+    code = layout.main([str(CASES / "design_missing_device.json"), "--build", str(tmp_path), "--script-only"])
     assert code == 1
-    assert "nokit_fet" in capsys.readouterr().err
-    print("an unknown model exits with status", code)
+    assert "has no device 'mtu'" in capsys.readouterr().err
+    print("a design record without a device exits with status", code)
 
 
 def test_missing_design_record_exits_non_zero(tmp_path, capsys):
@@ -47,39 +50,39 @@ def test_missing_design_record_exits_non_zero(tmp_path, capsys):
 
 def test_design_record_without_cell_exits_non_zero(tmp_path, capsys):
     record = tmp_path / "record.json"
-    record.write_text(json.dumps({"devices": {}}))
-    assert layout.main([str(record), "--netlist", str(SMALL), "--build", str(tmp_path)]) == 1
-    assert "names no cell" in capsys.readouterr().err
+    record.write_text(json.dumps({"devices": {}, "capacitors": {}}))
+    assert layout.main([str(record), "--build", str(tmp_path)]) == 1
+    assert "has no 'cell'" in capsys.readouterr().err
     print("a design record without a cell exits with status 1")
 
 
 def test_record_naming_another_cell_exits_non_zero(tmp_path, capsys):
     record = tmp_path / "record.json"
-    record.write_text(json.dumps({"cell": "bsw_other"}))
-    assert layout.main([str(record), "--netlist", str(SMALL), "--build", str(tmp_path)]) == 1
-    assert "holds layout_small" in capsys.readouterr().err
-    print("a record naming another cell exits with status 1")
+    record.write_text(json.dumps({"cell": "bsw_other", "devices": {}, "capacitors": {}}))
+    assert layout.main([str(record), "--build", str(tmp_path)]) == 1
+    assert "no topology for cell 'bsw_other'" in capsys.readouterr().err
+    print("a record naming an unknown cell exits with status 1")
 
 
 def test_overlapping_devices_stop_the_run(tmp_path, monkeypatch, capsys):
-    # Move XMp onto XMn in the chosen plan; the run must stop before it writes the script
+    # Move XMp onto XMd in the chosen plan; the run must stop before it writes the script
     plan_layout = layout.plan_layout
 
     def overlapping_plan(*args, **kwargs):
         plan = plan_layout(*args, **kwargs)
         placed = {item.device.name: item for item in plan.placed}
-        target, moved = (item.at(item.shape.outline) for item in (placed["XMn"], placed["XMp"]))
+        target, moved = (item.at(item.shape.outline) for item in (placed["XMd"], placed["XMp"]))
         placed["XMp"].x += target.x1 - moved.x1 + 100
         placed["XMp"].y += target.y1 - moved.y1 + 100
         return plan
 
     monkeypatch.setattr(layout, "plan_layout", overlapping_plan)
-    code = layout.main([str(SMALL_RECORD), "--netlist", str(SMALL), "--build", str(tmp_path), "--script-only"])
+    code = layout.main([str(DESIGN), "--build", str(tmp_path), "--script-only"])
     error = capsys.readouterr().err
     print(error.strip())
     assert code == 1
-    assert re.search(r"^layout: devices (XMn and XMp|XMp and XMn) overlap by ", error, re.M)
-    assert not (tmp_path / "layout" / "layout_small.tcl").exists()
+    assert re.search(r"^layout: devices (XMd and XMp|XMp and XMd) overlap by ", error, re.M)
+    assert not (tmp_path / "layout" / "bsw_fast.tcl").exists()
 
 
 def test_small_layout_is_clean_and_written(small_build):

@@ -8,6 +8,7 @@ import pytest
 from ottswitchsizer import layout
 from ottswitchsizer.layout_geometry import LayoutError
 from ottswitchsizer.layout_magic import DRC_AND_SIZE, magic_command, magic_figures, run_magic
+from tests.layout_netlists import read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -34,7 +35,7 @@ def gencell_lines(script):
 @pytest.fixture(scope="module")
 def small_script(tmp_path_factory):
     # Runs Magic once, for about a second, to read the generators' geometry
-    report = layout.make_layout(SMALL, tmp_path_factory.mktemp("script"), run=False)
+    report = layout.make_layout(*read_netlist(SMALL), tmp_path_factory.mktemp("script"), run=False, source="layout_small.spice")
     return Path(report["script"]).read_text()
 
 

@@ -7,7 +7,7 @@ import pytest
 
 from ottswitchsizer.layout_devices import gencell_args
 from ottswitchsizer.layout_geometry import LayoutError
-from ottswitchsizer.layout_reader import read_netlist
+from tests.layout_netlists import read_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"

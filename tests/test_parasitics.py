@@ -199,11 +199,13 @@ def test_budget_on_an_unknown_net_fails():
 
 
 def test_bad_budget_stops_the_command(tmp_path, capsys):
-    record = tmp_path / "record.json"
-    record.write_text(json.dumps({"cell": "layout_small", "wiring_budget_ff": {"out": -2}}))
-    code = layout.main([str(record), "--netlist", str(CASES / "layout_small.spice"), "--build", str(tmp_path)])
+    record = json.loads((ROOT / "designs" / "bsw_fast.json").read_text())
+    record["wiring_budget_ff"] = {"g": -2}
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    code = layout.main([str(path), "--build", str(tmp_path), "--script-only"])
     assert code == 1
-    assert "wiring_budget_ff.out" in capsys.readouterr().err
+    assert "wiring_budget_ff.g" in capsys.readouterr().err
 
 
 def test_budgeted_net_missing_from_the_extraction_fails():

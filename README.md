@@ -14,7 +14,7 @@ and run the tests and the sign-off with
 
 `make test` runs pytest and then `signoff run signoff/bsw_fast.toml`. It fails if a test fails or if signoff exits non-zero. The sign-off takes minutes, so you may want to run `python3 -m pytest -v` on its own while you work.
 
-The design record designs/bsw_fast.json holds the sizes only, and ottswitchsizer/cell.py holds the topology of the cell (every instance with its nets). The netlist writer, the stress testbench generator, the stress reader and the wiring command read the cell from these two through `ottswitchsizer.cell.load`, so none of them parses cells/bsw_fast.spice.
+The design record designs/bsw_fast.json holds the sizes only, and ottswitchsizer/cell.py holds the topology of the cell (every instance with its nets). The netlist writer, the stress testbench generator, the stress reader, the wiring command, the equations and the layout generator read the cell from these two through `ottswitchsizer.cell.load`, so none of them parses cells/bsw_fast.spice. `make layout` therefore always lays out the sizes of the design record, and it stops with an error if two devices of its plan overlap.
 
 The specification is a TOML file under specs/, with the unit of every number at the end of its key (for example `track_ns = 4.5`). You can check a specification and print its conditions and rows with
 
@@ -81,8 +81,6 @@ Both blocks have the same ports.
 | designs/ | design records with the chosen sizes, and the wiring of the latest extraction |
 | cells/ | schematic netlists, written from the design records, and the wiring variant |
 | benches/ | ngspice testbenches and their post-processing scripts |
-| layout/ | files that the layout generator needs beyond the package |
-| views/ | symbol, LEF and Verilog-A model |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | doc/ | user guide, design review, equations, study and datasheets |
 | tables/ | device tables of the sizing corners, written by `make tables` |
