@@ -1,7 +1,7 @@
 bsw_fast, the fast-charge bootstrapped switch
 =============================================
 
-bsw_fast samples a 0.4 V to 1.4 V input onto its own 2 pF capacitor at 100 MS/s. Its gate is bootstrapped to the input plus about vdd, and two fast-charge paths lift g and gi to about vdd minus Vt before the boost capacitor connects, following "Design of a 625 MS/s, 12-bit two-channel time-interleaved ADC", Section 2. Ms is turned off by one clock edge that pulls g to vss through a cascoded stack, so the sampling instant does not move with the input. The schematic is cells/bsw_fast.spice, written by `make netlist` from designs/bsw_fast.json through ottswitchsizer/templates/bsw_fast.spice.j2.
+bsw_fast samples a 0.4 V to 1.4 V input onto its own 2 pF capacitor at 100 MS/s. Its gate is bootstrapped to the input plus about vdd, and two fast-charge paths lift g and gi to about vdd minus Vt before the boost capacitor connects, following "Design of a 625 MS/s, 12-bit two-channel time-interleaved ADC", Section 2. Ms is turned off by one clock edge that pulls g to vss through a cascoded stack, so the sampling instant does not move with the input. The schematic is cells/bsw_fast.spice, written by `make netlist` from the sizes in designs/bsw_fast.json and the topology in ottswitchsizer/cell.py.
 
 Ports
 -----
@@ -196,6 +196,73 @@ You size the block on a variant of the schematic that carries the wiring of the 
     signoff sim signoff/bsw_fast_wired.toml step dynamic stress --schematic --samples 0
 
 runs the benches on it. The sizing steps of the hold entry, each with its parent, its change, the wiring it carried and its figures at four or all 13 corners, are in tests/fixtures/hold_entry/steps.csv and figures.csv. The steps before the first layout carried the wiring of the block before this hold entry (wiring_9d8680a.json there), and later steps the wiring of each new layout.
+
+Boost time after extraction
+---------------------------
+
+After extraction the boost time at ss_1v62_m40 with the input at 1.4 V is about 1.0 ns, against 0.54 ns on the schematic. Every stage of the start of track slows down, and the wiring resistance costs about as much as the wiring capacitance. The table gives the 50 % points after the rising clock, from the track case deck (benches/equations/track.sp, with KLU) on the schematic, on signoff's extracted netlist of the layout of commit 9ffbaaf, and on copies of that netlist with its capacitors removed or with resistors set to 1 ohm. The copies and the script that ran them were not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - trkb falls
+     - trk rises
+     - hd falls
+     - mtk rises
+     - Mt on
+     - boost t90
+   * - schematic
+     - 30 ps
+     - 101 ps
+     - 142 ps
+     - 208 ps
+     - 282 ps
+     - 540 ps
+   * - extracted
+     - 57 ps
+     - 178 ps
+     - 243 ps
+     - 370 ps
+     - 495 ps
+     - 1004 ps
+   * - extracted, no capacitors
+     - 44 ps
+     - 141 ps
+     - 192 ps
+     - 281 ps
+     - 383 ps
+     - 732 ps
+   * - extracted, all resistors 1 ohm
+     - 41 ps
+     - 135 ps
+     - 189 ps
+     - 288 ps
+     - 387 ps
+     - 794 ps
+   * - extracted, rails at 1 ohm
+     - 54 ps
+     - 163 ps
+     - 218 ps
+     - 335 ps
+     - 457 ps
+     - 962 ps
+   * - extracted, clock nets at 1 ohm
+     - 44 ps
+     - 152 ps
+     - 215 ps
+     - 324 ps
+     - 440 ps
+     - 946 ps
+   * - extracted, g, t, b, gi, mtg, yg, ygi and mtn at 1 ohm
+     - 57 ps
+     - 178 ps
+     - 243 ps
+     - 370 ps
+     - 483 ps
+     - 906 ps
+
+"Mt on" is the moment mtg falls 0.5 V below t. The rise after Mt connects doubles (258 ps to 509 ps), because b carries 131 fF of wiring: 58 fF to t, which only adds to Cb, 23 fF to vdd (the p-well of Ms over its deep n-well), 15 fF to vss and about 12 fF to nets of the clock gate. Each driven gate of the clock path sits 470 ohm to 910 ohm from its driver in the extracted resistor network (effective resistance from the driving drains to the gate terminal). The schematic itself leaves only 60 ps of the 0.6 ns, so the clock path and Mi must get faster as well as the wiring shorter.
 
 Results
 -------
