@@ -264,6 +264,54 @@ After extraction the boost time at ss_1v62_m40 with the input at 1.4 V is about 
 
 "Mt on" is the moment mtg falls 0.5 V below t. The rise after Mt connects doubles (258 ps to 509 ps), because b carries 131 fF of wiring: 58 fF to t, which only adds to Cb, 23 fF to vdd (the p-well of Ms over its deep n-well), 15 fF to vss and about 12 fF to nets of the clock gate. Each driven gate of the clock path sits 470 ohm to 910 ohm from its driver in the extracted resistor network (effective resistance from the driving drains to the gate terminal). The schematic itself leaves only 60 ps of the 0.6 ns, so the clock path and Mi must get faster as well as the wiring shorter.
 
+The start-of-track model of "Equations of bsw_fast, part 1" gives the boost time's sensitivity to ground capacitance on each net, which is what a wiring budget for the boost must share out. The table adds 10 fF from one net to vss at ss_1v62_m40 with the input at 1.4 V, in the model and in the track case on the schematic (`timeline.simulate` with `wiring`, and copies of the schematic with one added capacitor, on commit 6c44d11; the script was not committed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - net with 10 fF more
+     - model
+     - ngspice
+     - extracted capacitance of the net
+   * - gi
+     - +74.5 ps
+     - +73.4 ps
+     - 9.6 fF
+   * - mtk
+     - +38.2 ps
+     - +45.3 ps
+     - 11.3 fF
+   * - mtg
+     - +25.3 ps
+     - +36.4 ps
+     - 13.6 fF
+   * - g
+     - +27.4 ps
+     - +22.7 ps
+     - 22.3 fF, 8.9 fF of it to ground
+   * - trkb
+     - +10.6 ps
+     - +10.8 ps
+     - 13.9 fF
+   * - trk
+     - +10.3 ps
+     -
+     - 15.0 fF
+   * - hd
+     - +1.9 ps
+     -
+     - 24.6 fF
+   * - t
+     - -5.3 ps
+     - -3.9 ps
+     - 82.2 fF, 17.0 fF of it to ground
+   * - b
+     - -6.5 ps
+     - -4.9 ps
+     - 131.1 fF
+
+gi, which lifts Mi's gate after Mt connects, costs about 7 ps per fF, and gi, mtk and mtg together account for about 170 ps of the extracted boost time. In the model, doubling M9, M11 and Mpi and taking the Mt gate clock and its pull-down from 8 um to 12 um gains about 30 ps on the schematic and 75 ps with the extracted capacitance, far short of the 400 ps needed. A layout trial with Mi at 16 um and M9 at 8 um gave 0.979 ns after extraction at ss_1v62_m40, against 1.010 ns, and a layout of 4197 um2. The boost path therefore needs a faster start of track on the schematic as well as shorter wiring on gi, mtk and mtg.
+
 Results
 -------
 

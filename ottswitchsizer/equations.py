@@ -167,10 +167,10 @@ def pass_level(model, name, gate):
 
 # start of track
 
-def start_of_track(model, vin_value):
+def start_of_track(model, vin_value, wiring=None):
     """The start-of-track network from the clock edge: Mt's start, the boost rise and the charges it moves."""
     m = model
-    times, nodes, devices = timeline.simulate(m, vin_value)
+    times, nodes, devices = timeline.simulate(m, vin_value, wiring=wiring)
     vtp = abs(m.vt("mt"))
     hd_fall = timeline.first_time(times, nodes["hd"], lambda values: values < m.vdd / 2)
     connected = np.flatnonzero((times > hd_fall) & (nodes["mtg"] < nodes["t"] - vtp))

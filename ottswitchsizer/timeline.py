@@ -98,14 +98,21 @@ def node_capacitances(model):
     return capacitance, m.capacitor("cb")
 
 
-def simulate(model, vin, stop=STOP_S):
-    """Node voltages from the rising clock edge (its 50 % point at 0 s) until stop."""
+def simulate(model, vin, stop=STOP_S, wiring=None):
+    """Node voltages from the rising clock edge (its 50 % point at 0 s) until stop.
+
+    wiring adds ground capacitance (F) to named nodes, for a budget of the layout's wiring.
+    """
     m = model
     vdd = m.vdd
     devices = {name: Transistor(m, name, vdd) for name in (
         "nand_p", "nand_n", "track_p", "track_n", "hold_p", "hold_n", "mtk_p", "mtk_n", "md", "m7", "mp",
         "mdi", "m11", "mpi", "m9", "mtv", "mtn", "mtu", "mtp", "mt", "mc", "mi", "mb")}
     capacitance, cb = node_capacitances(m)
+    for node, value in (wiring or {}).items():
+        if node not in capacitance:
+            raise ValueError(f"no node {node} in the start-of-track network")
+        capacitance[node] += value
     index = {name: number for number, name in enumerate(NODES)}
     c_ground = np.array([capacitance[name] for name in NODES])
 

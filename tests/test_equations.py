@@ -196,6 +196,17 @@ def test_command_exit_and_report(tmp_path):
     assert "4 of 4 within 10 %" in result.stdout
 
 
+def test_wiring_slows_the_start_of_track():
+    # Extra capacitance on gi slows the boost; a node the network lacks is refused
+    model = equations.Model(record(), devices.load_table("ss_1v62_m40"))
+    plain = equations.start_of_track(model, 1.4)["t90"]
+    loaded = equations.start_of_track(model, 1.4, wiring={"gi": 10e-15})["t90"]
+    print(f"boost at ss_1v62_m40, vin 1.4 V: {plain * 1e12:.1f} ps, {loaded * 1e12:.1f} ps with 10 fF on gi")
+    assert loaded - plain > 30e-12
+    with pytest.raises(ValueError, match="no node vq"):
+        equations.start_of_track(model, 1.4, wiring={"vq": 1e-15})
+
+
 def test_expressions_are_sympy():
     for name, expression in equations.EXPRESSIONS.items():
         assert isinstance(expression, sp.Expr), name
