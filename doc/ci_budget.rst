@@ -101,7 +101,14 @@ The dynamic bench's settings were checked again on the schematic of commit 64806
 
 At ff_1v98_125 the bench reads SFDR 0.68 dB above the reference, past the 0.5 dB kept so far, and HD2 2.9 dB low. SFDR there is set by HD3 and stays 14 dB above the row, so no verdict depends on it, but the bench's settings are not yet proven at SFDR near 75 dB. signoff/pending lists it as ottswitchsizer:probe:dynamic_bench_accuracy.
 
+The equations and the extracted size
+------------------------------------
+
+The equations of part 1 add about 2.5 minutes of pytest on one core (tests/test_equations.py, 132 s on its own), and signoff runs the planted charge-sharing fault in about 50 s. `.ci/run` on a clean clone of commit 7531580 with an empty HOME, on 8 cores and timed by /usr/bin/time, took 772 s of wall time and 46.8 minutes of processor time (2769 s user and 41 s system). pytest (502 tests) took 297 s of it and install and build 59 s. On 2 cores that projects to about 26 minutes, because pytest, install and build run on one core.
+
+signoff's extraction of the present layout (the clean-clone run of commit 9ffbaaf) holds 95 MOS instances (one for each finger), 658 capacitors and 1785 resistors. One extracted dynamic-bench run at tt, signoff's deck run again by ngspice with one thread under /usr/bin/time, took 41.6 s of processor time while two other jobs shared the machine.
+
 What follows
 ------------
 
-With the stack hold entry the projection is about 22 minutes on 2 cores, well under CI's 60 minutes and the plan's mark of 45 minutes at which the cost per run is cut first. The wake-up, hold and power-down benches are not in the budget yet. The hold and power-down benches are short, and the wake-up bench (six cases of 12 cycles in one run) must be timed before it joins CI. The step bench's 10 ps step and reltol 1e-5 were not checked against a looser setting.
+With the stack hold entry and the equations the projection is about 26 minutes on 2 cores, well under CI's 60 minutes and the plan's mark of 45 minutes at which the cost per run is cut first. The wake-up, hold and power-down benches are not in the budget yet. The hold and power-down benches are short, and the wake-up bench (six cases of 12 cycles in one run) must be timed before it joins CI. The step bench's 10 ps step and reltol 1e-5 were not checked against a looser setting.
