@@ -312,7 +312,7 @@ The start-of-track model of "Equations of bsw_fast, part 1" gives the boost time
 
 gi, which lifts Mi's gate after Mt connects, costs about 7 ps per fF, and gi, mtk and mtg together account for about 170 ps of the extracted boost time. In the model, doubling M9, M11 and Mpi and taking the Mt gate clock and its pull-down from 8 um to 12 um gains about 30 ps on the schematic and 75 ps with the extracted capacitance, far short of the 400 ps needed. A layout trial with Mi at 16 um and M9 at 8 um gave 0.979 ns after extraction at ss_1v62_m40, against 1.010 ns, and a layout of 4197 um2. The boost path therefore needs a faster start of track on the schematic as well as shorter wiring on gi, mtk and mtg.
 
-Two changes of the start of track were tried on the schematic only, with the track case at vin 0.4 V and 1.4 V on hand-edited copies of cells/bsw_fast.spice (commit 7531580; the copies and the script were not committed). Neither is adopted yet, because each changes the topology, so the equations, the layout and a review of the change must follow it.
+Two changes of the start of track were tried on the schematic only, with the track case at vin 0.4 V and 1.4 V at ss_1v62_m40, tt and ff_1v98_m40 on hand-edited copies of cells/bsw_fast.spice (commit 7531580; the copies and the script were not committed). Neither is adopted yet, because each changes the topology, so the equations, the layout and a review of the change must follow it.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +320,7 @@ Two changes of the start of track were tried on the schematic only, with the tra
    * - change
      - boost at ss_1v62_m40, 0.4 V / 1.4 V
      - boost at tt
-     - largest vdd minus t
+     - largest vdd minus t from the rising clock, over the runs
    * - none
      - 473 ps / 540 ps
      - 314 ps / 358 ps
