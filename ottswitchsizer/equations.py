@@ -138,7 +138,7 @@ class Model:
         if vr1 == vr0:
             return 0.0
         volts = np.linspace(vr0, vr1, 21)
-        values = np.array([float(self.table.junction(device.kind, area, perimeter, _clip(v, 0.0, 2.0))) for v in volts])
+        values = np.array([float(self.table.junction(device.kind, area, perimeter, _clip(v, 0.0, 2.0), device.w)) for v in volts])
         return float(np.trapezoid(values, volts))
 
     def junction_average(self, name, terminal, vr0, vr1):
