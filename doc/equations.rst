@@ -66,7 +66,7 @@ About 20 fC returns from Cb to vdd at every start of track, because b (and with 
 through Mi before Mt connects while Mc's gate is still low. That is about 15 % of the loss.
 
 The same comparison runs on tests/cases/design_cb_near_cg.json, a test design with a 7 um square
-Cb, about the size of the gate capacitance. There the equation gives Vb of 1.115 V at tt and
+Cb, about the size of the gate capacitance. There the equation gives Vb of 1.103 V at tt and
 vin 0.4 V against 1.113 V in ngspice, and a formula without the gate parasitics gives 1.8 V. The
 planted fault ``charge_sharing_parasitics`` drops them and must be caught by this comparison.
 
@@ -121,7 +121,9 @@ phase. For small deficits it decays with
 
 where R_c is Mc in parallel with Mtu and Mtp, and R_b is Mb, all at VGS = vdd. The case starts
 the hold phase with Cb 0.2 V short of vdd and reads the deficit after 5.5 ns. The deficit then
-lies 4 to 7 time constants out, so 1.5 % to 2.5 % on the time constant moves it by 10 %.
+lies 4 to 7 time constants out, so 1.5 % to 2.5 % on the time constant moves it by 10 %. The
+junctions in every node capacitance of the model count the gate edge of each source and drain,
+with its own sidewall coefficient from the table.
 
 In steady operation the deficit at the start of track settles at (vdd - Vb) k / (1 - k), with
 k = exp(-T_hold / tau). The equation does not yet count the charge that the stack draws from t
@@ -130,42 +132,49 @@ through Mt at hold entry (signoff/pending, refresh_hold_entry).
 Results
 -------
 
-``python -m ottswitchsizer equations designs/bsw_fast.json --corner C`` on commit ff85c57 (the
-refresh rows with the network of commit 6240f80), and the boost time against the step bench
-with ``--only boost --step`` at ss_1v62_m40. The same
+``python -m ottswitchsizer equations designs/bsw_fast.json --corner C`` on commit bab3569, and
+the boost time against the step bench with ``--only boost --step`` at ss_1v62_m40. The same
 comparisons run in tests/test_equations.py.
 
 ==================  ============  ==========  ==========  ========
 case                corner        equation    ngspice     diff %
 ==================  ============  ==========  ==========  ========
-ron_0v4 (ohm)       tt            28.89       28.83       +0.20
-ron_1v4 (ohm)       tt            29.32       29.24       +0.26
-vb_0v4 (V)          tt            1.698       1.694       +0.28
-loss_0v4 (V)        tt            0.1018      0.1065      -4.38
-loss_1v4 (V)        tt            0.1259      0.1300      -3.21
-boost_1v4 (ns)      tt            0.3582      0.3578      +0.12
-refresh (mV)        tt            1.785       1.913       -6.69
-ron_0v4 (ohm)       ss_1v62_125   46.12       44.30       +4.11
-ron_1v4 (ohm)       ss_1v62_125   47.07       44.98       +4.64
-loss_0v4 (V)        ss_1v62_125   0.08886     0.08878     +0.08
-loss_1v4 (V)        ss_1v62_125   0.1153      0.1105      +4.31
-boost_1v4 (ns)      ss_1v62_125   0.5439      0.5086      +6.95
-refresh (mV)        ss_1v62_125   8.398       8.813       -4.71
-ron_0v4 (ohm)       ss_1v62_m40   29.00       28.83       +0.58
-loss_0v4 (V)        ss_1v62_m40   0.08035     0.08366     -3.96
-loss_1v4 (V)        ss_1v62_m40   0.1029      0.1044      -1.42
-boost_1v4 (ns)      ss_1v62_m40   0.5426      0.5396      +0.55
-boost, step bench   ss_1v62_m40   0.5426      0.5465      -0.72
-refresh (mV)        ss_1v62_m40   6.761       7.074       -4.43
-ron_0v4 (ohm)       ff_1v98_m40   18.92       19.97       -5.24
-ron_1v4 (ohm)       ff_1v98_m40   19.08       20.18       -5.46
-loss_0v4 (V)        ff_1v98_m40   0.1218      0.1298      -6.15
-loss_1v4 (V)        ff_1v98_m40   0.1450      0.1550      -6.47
-boost_1v4 (ns)      ff_1v98_m40   0.2574      0.2552      +0.84
-refresh (mV)        ff_1v98_m40   0.2131      0.2374      -10.23
+ron_0v4 (ohm)       tt            28.95       28.83       +0.40
+ron_1v4 (ohm)       tt            29.41       29.24       +0.57
+vb_0v4 (V)          tt            1.695       1.694       +0.08
+loss_0v4 (V)        tt            0.1051      0.1065      -1.29
+loss_1v4 (V)        tt            0.1309      0.1300      +0.65
+boost_1v4 (ns)      tt            0.3732      0.3578      +4.31
+refresh (mV)        tt            1.793       1.913       -6.28
+ron_0v4 (ohm)       ss_1v62_125   46.23       44.30       +4.36
+ron_1v4 (ohm)       ss_1v62_125   47.24       44.98       +5.03
+loss_0v4 (V)        ss_1v62_125   0.09201     0.08878     +3.64
+loss_1v4 (V)        ss_1v62_125   0.1202      0.1105      +8.74
+boost_1v4 (ns)      ss_1v62_125   0.5695      0.5086      +11.99
+refresh (mV)        ss_1v62_125   8.424       8.813       -4.42
+ron_0v4 (ohm)       ss_1v62_m40   29.08       28.83       +0.85
+loss_0v4 (V)        ss_1v62_m40   0.08329     0.08366     -0.45
+loss_1v4 (V)        ss_1v62_m40   0.1076      0.1044      +3.10
+boost_1v4 (ns)      ss_1v62_m40   0.5648      0.5396      +4.67
+boost, step bench   ss_1v62_m40   0.5648      0.5465      +3.34
+refresh (mV)        ss_1v62_m40   6.781       7.074       -4.15
+ron_0v4 (ohm)       ff_1v98_m40   18.95       19.97       -5.13
+ron_1v4 (ohm)       ff_1v98_m40   19.12       20.18       -5.28
+loss_0v4 (V)        ff_1v98_m40   0.1254      0.1298      -3.41
+loss_1v4 (V)        ff_1v98_m40   0.1502      0.1550      -3.10
+boost_1v4 (ns)      ff_1v98_m40   0.2649      0.2552      +3.80
+refresh (mV)        ff_1v98_m40   0.2144      0.2374      -9.68
 ==================  ============  ==========  ==========  ========
 
-Vb itself is within 0.6 % at every corner, Ron at 0.9 V differs by -5.44 % to +4.18 %, and the
-gate capacitance of Ms agrees with the operating point within 0.03 %. The refresh deficit misses
-at ff_1v98_m40 (-10.23 %), and stays in signoff/pending as a listed miss. The start-of-track model took 3.8 s of processor time for one input level at tt (one run on
-this machine), which part 2 must bring down before the optimiser calls it thousands of times.
+Vb itself is within 0.7 % at every corner, Ron at 0.9 V differs by -5.28 % to +4.51 %, and the
+gate capacitance of Ms agrees with the operating point within 0.04 %. The boost time misses at
+ss_1v62_125 (+11.99 %) and stays in signoff/pending as a listed miss. The model reads the boost
+3.3 % to 4.7 % slow at the other corners. On the test design with the small Cb at tt, Vb is
+within 0.9 % and the loss within 1.4 %.
+
+The figures first published on commit ff85c57 (with a closed-form refresh, and junctions without
+their gate-edge sidewall) met the boost at ss_1v62_125 (+6.95 %) but missed the refresh deficit at
+tt (-10.27 %) and ff_1v98_m40 (-14.39 %). The recharge network (6240f80) and the gate-edge
+sidewall (bab3569) replaced them. The start-of-track model took 3.8 s of processor time for one
+input level at tt (one run on this machine), which part 2 must bring down before the optimiser
+calls it thousands of times.
