@@ -340,6 +340,44 @@ Two changes of the start of track were tried on the schematic only, with the tra
 
 The separate pre-drive of gi slows the boost here, because gi then follows g through M9 after Mt connects. Hold entry is not changed by the second row: mtk still falls with trkb.
 
+The same changes were then laid out and run after extraction, by `signoff sim signoff/bsw_fast.toml step stress --corner ss_1v62_m40,tt,ff_1v98_125,ss_1v98_m40 --samples 0` on copies of commit a732654 with the topology in ottswitchsizer/cell.py and the design record edited (the copies were not committed). The present block's figures come from the signoff run of the clean-clone CI of commit 9ffbaaf and the same command.
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - layout
+     - boost at ss_1v62_m40, 0.4 V / 1.4 V
+     - t_junction, worst of the four corners
+     - stress at tt, VGS / VGD
+     - settling, worst
+   * - present block
+     - 3090 um2
+     - 0.845 ns / 1.010 ns
+     - 0.195 V (13 corners)
+     - 2.0253 V / 1.9900 V
+     - 0.044 %
+   * - Mi's gate on g, without M9, M11, Mpi and Mdi
+     - 3563 um2
+     - 0.730 ns / 0.824 ns
+     - 0.156 V
+     - 2.0159 V / 1.958 V
+     - 0.070 %
+   * - the same, and mtk the inverse of trkb
+     - 3707 um2
+     - 0.544 ns / 0.636 ns
+     - 0.393 V (ff_1v98_125)
+     - 1.9704 V / 1.9576 V
+     - 0.024 %
+   * - the same, with Mc at 8 um
+     - 3707 um2
+     - 0.546 ns / 0.636 ns
+     - 0.350 V (ss_1v98_m40)
+     - 1.9429 V / 1.9404 V
+     - 0.024 %
+
+Connecting Mt one gate earlier brings the boost within 40 ps of the row after extraction, but t then meets an uncharged g and dips past the 0.3 V junction limit, which a wider Mc only eases. None of the variants is adopted. The next attempt starts from Mi's gate on g and must connect Mt early without the dip of t, with the equations, the layout and a review following the new topology.
+
 Results
 -------
 
