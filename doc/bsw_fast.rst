@@ -181,10 +181,54 @@ The budget assumes the input of the dynamic bench, a 49 MHz sine whose consecuti
 Wiring budget
 -------------
 
-The budget sets the ground capacitance of g at 12 fF and that of t at 20 fF. t's figure includes the n-well of Mt, M9, Mc, Mtu and Mtp, which sits on t. designs/bsw_fast.json holds both as wiring_budget_ff, and `make layout` extracts the capacitance of the layout it has drawn and prints each budgeted net beside its budget, for example::
+The budget sets the ground capacitance of each net that the boost or the sampling instant depends on. designs/bsw_fast.json holds it as wiring_budget_ff, and `make layout` extracts the capacitance of the layout it has drawn and prints each budgeted net beside its budget. g and t are budgeted for HD2 (the section above). t's figure includes the n-well of Mt, M9, Mc, Mtu and Mtp, which sits on t. The other six share out the boost time's margin at ss_1v62_m40: the schematic reaches 0.540 ns against the row's 0.6 ns, and the budget gives about 40 ps of the 60 ps to capacitance and leaves the rest to wiring resistance. Each figure is the capacitance that costs that share at the net's sensitivity (section "Boost time after extraction").
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - budget
+     - reason
+     - extracted, layout of commit e529fba
+   * - g
+     - 12 fF
+     - HD2 through the Vb term, 0.079 ps/V per fF
+     - 8.86 fF
+   * - t
+     - 20 fF
+     - HD2 through the Vb term, 0.056 ps/V per fF
+     - 17.02 fF
+   * - gi
+     - 2 fF
+     - 15 ps of boost at 7.3 ps per fF
+     - 3.69 fF
+   * - mtg
+     - 2 fF
+     - 7 ps at 3.6 ps per fF
+     - 3.32 fF
+   * - mtk
+     - 2 fF
+     - 9 ps at 4.5 ps per fF
+     - 6.66 fF
+   * - trkb
+     - 3 fF
+     - 3 ps at 1.1 ps per fF
+     - 13.89 fF
+   * - trk
+     - 3 fF
+     - 3 ps at 1.0 ps per fF
+     - 14.93 fF
+   * - hd
+     - 10 fF
+     - 2 ps at 0.2 ps per fF
+     - 24.37 fF
+
+The present floorplan keeps g and t within budget and puts the other six over it, for example::
 
     layout: ground capacitance of g: 8.86 fF (budget 12.00 fF)
-    layout: ground capacitance of t: 17.02 fF (budget 20.00 fF)
+    layout: ground capacitance of gi: 3.69 fF (budget 2.00 fF) over budget
+
+The budgets of the clock path are far below what a buffer chain spread over the block can reach, which is another sign that the start of track needs margin on the schematic before the floorplan can meet it.
 
 A net over its budget is marked "over budget" but does not stop the command, because the sign-off benches judge its effect. In the present floorplan g does not run far, so no plate tied to b is drawn under it. A floorplan that puts g over its budget should run g over such a plate, which turns its ground capacitance into capacitance to b.
 
