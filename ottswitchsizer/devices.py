@@ -55,6 +55,7 @@ QUANTITIES = {
     "idhalf_a_per_um": ("wf_um", "vgs_v"),
     "cgg_f_per_um": ("wf_um", "vgs_v"),
     "cgd_off_f_per_um": ("wf_um",),
+    "cgdo_f_per_um": ("wf_um",),
     "cj_f_per_um2": ("vr_v",),
     "cjsw_f_per_um": ("vr_v",),
     "cjswg_f_per_um": ("vr_v",),
@@ -71,6 +72,7 @@ CONVENTIONS = {
     "idhalf_a_per_um": "drain current at VDS = vdd / 2 of the corner and VSB = 0",
     "cgg_f_per_um": "BSIM4 operating-point cgg plus cgso, cgdo and cgbo, at VDS = VSB = 0",
     "cgd_off_f_per_um": "BSIM4 operating-point -cgd plus cgdo, at VGS = VDS = VSB = 0",
+    "cgdo_f_per_um": "BSIM4 gate-drain overlap cgdo alone, which does not change with bias or temperature",
     "junction": "C = cj x AD + cjsw x (PD - W) + cjswg x W for each of drain and source, with AD and PD as the "
                 "netlist writes them and W the total gate width, fitted to the BSIM4 capbd of three devices",
     "well": f"p-well to deep n-well junction of {WELL_DIODE}: C = cj x area + cjsw x perimeter, from its "
@@ -231,6 +233,7 @@ def extract_mos(folder, kind):
         table["cgg_f_per_um"].append(total[0, rows] / width)
         gate_drain = -column(f"{capacitor}[cgd]") + column(f"{capacitor}[cgdo]")
         table["cgd_off_f_per_um"].append(gate_drain[0, rows[0]] / width)
+        table["cgdo_f_per_um"].append(column(f"{capacitor}[cgdo]")[0, rows[0]] / width)
 
     table.update(extract_junction(folder, kind))
     return {name: round_figures(value) for name, value in table.items()}
@@ -460,6 +463,11 @@ class DeviceTable:
         self._device(kind)
         finger = self._finger("cgg", w, nf)
         return self._lookup(kind, "cgg_f_per_um", finger, self._within("cgg", "vgs (V)", vgs, "vgs_v")) * w
+
+    def cgdo(self, kind, w, nf):
+        """Gate-drain overlap capacitance (F), without the channel's share."""
+        self._device(kind)
+        return self._lookup(kind, "cgdo_f_per_um", self._finger("cgdo", w, nf)) * w
 
     def cgd_off(self, kind, w, nf):
         """Gate-drain capacitance (F) at VGS = VDS = 0."""

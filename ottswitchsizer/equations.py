@@ -127,8 +127,9 @@ class Model:
         return self.gate_charge(name, 0.0, self.vdd) / self.vdd
 
     def overlap(self, name):
+        """Gate-drain overlap alone; the channel's share is in the gate charge."""
         device = self.device(name)
-        return float(self.table.cgd_off(device.kind, device.w, device.nf))
+        return float(self.table.cgdo(device.kind, device.w, device.nf))
 
     def junction_charge(self, name, terminal, vr0, vr1):
         """Charge moved when a drain or source junction's reverse bias goes from vr0 to vr1."""

@@ -105,6 +105,21 @@ def test_saturation_currents_against_direct_run(table, tmp_path):
     assert half < full
 
 
+def test_overlap_is_the_bias_free_part():
+    # The overlap alone sits under the off-state gate-drain capacitance and hardly moves between corners
+    values = {}
+    for corner_name in devices.CORNERS:
+        corner_table = devices.load_table(corner_name)
+        for kind in (NFET, PFET):
+            overlap = corner_table.cgdo(kind, 3, 1) / 3
+            assert 0 < overlap <= corner_table.cgd_off(kind, 3, 1) / 3, (corner_name, kind)
+            values.setdefault(kind, []).append(overlap)
+    for kind, overlaps in values.items():
+        print(f"{kind}: overlap {min(overlaps) * 1e15:.4f} to {max(overlaps) * 1e15:.4f} fF/um over the corners")
+        assert max(overlaps) < 1.1 * min(overlaps)
+    assert 0.15e-15 < values[NFET][0] < 0.4e-15
+
+
 def test_capacitances_against_ac(table, tmp_path):
     # Gate drive in inversion, drain drive of an off device, and two off drains of different AD and PD
     geometry = "ad=1.16 as=0.58 pd=5.16 ps=4.58"
