@@ -24,7 +24,7 @@ Findings of the first review
      - Boost time had no equation, so the objective would shrink Mt, Mi and the drivers until the boost takes 1.6 ns.
      - high
      - The first sizing is by hand with the boost time in view (Mt 12 um). The boost-time equation is a reduced start-of-track network from the device tables, with the start condition of Mt ("Equations of bsw_fast, part 1").
-     - Step bench at all 13 corners: 0.547 ns worst on the schematic (commit 6480696), 1.010 ns at ss_1v62_m40 after extraction (commit 0193a0a). The equation gives 0.5648 ns at ss_1v62_m40 with vin 1.4 V against 0.5465 ns from the step bench (+3.34 %, commit bab3569). Pending: bsw_fast:spec:boost_time
+     - Step bench at all 13 corners: 0.547 ns worst on the schematic (commit 6480696), 1.010 ns at ss_1v62_m40 after extraction (commit 0193a0a). The equation gives 0.5647 ns at ss_1v62_m40 with vin 1.4 V against 0.5465 ns from the step bench (+3.34 %, commit 52e0a4b). Pending: bsw_fast:spec:boost_time
    * - DR3
      - At 1.98 V every rail-tied device sits at exactly the stress limit, so any overshoot fails the stress rows.
      - high
@@ -34,7 +34,7 @@ Findings of the first review
      - Vb by Cb vdd / (Cb + Cg) leaves out the charge that the fast path puts on g, so Vb at ff, 1.98 V is higher than predicted.
      - high
      - The hand sizing uses the charge-conservation formula with Cpre and Cgnd and compares it with the schematic ("First sizing of bsw_fast"). Vshift is taken as zero, inside the recomputed bound.
-     - Stress bench. The charge-sharing equation counts the fast-path charge, the charge Mc returns at the start of track and the channels of the cascodes in hold, and meets its case within 8.8 % on the loss at four corners (commit bab3569).
+     - Stress bench. The charge-sharing equation counts the fast-path charge, the charge Mc returns at the start of track and the channels of the cascodes in hold, and meets its case within 3.6 % on the loss at four corners (commit 52e0a4b).
    * - DR5
      - With Mt's gate at vin minus Vshift, the switch never turns on at ss, 1.62 V, -40 C with vin 1.4 V.
      - high
@@ -49,7 +49,7 @@ Findings of the first review
      - A device table from one corner fails the Ron case or the settling sizing at another corner.
      - medium
      - Device tables at tt, ss_1v62_125, ss_1v62_m40, ff_1v98_m40 and ff_1v98_125, and the Ron case at four of them.
-     - Ron case within 5.3 % at tt, ss_1v62_125, ss_1v62_m40 and ff_1v98_m40 (commit bab3569), tests/test_equations.py
+     - Ron case within 5.3 % at tt, ss_1v62_125, ss_1v62_m40 and ff_1v98_m40 (commit 52e0a4b), tests/test_equations.py
    * - DR8
      - The CI budget overran 60 minutes.
      - medium
@@ -63,7 +63,7 @@ Findings of the first review
    * - DR10
      - The charge-sharing fault had a detection window of about 10 mV.
      - medium
-     - The comparison judges the loss vdd - Vb as well as Vb, at vin 0.4 V and 1.4 V, and also runs on tests/cases/design_cb_near_cg.json (Cb of 7 um square), where dropping the gate parasitics moves Vb from 1.103 V to 1.8 V.
+     - The comparison judges the loss vdd - Vb as well as Vb, at vin 0.4 V and 1.4 V, and also runs on tests/cases/design_cb_near_cg.json (Cb of 7 um square), where dropping the gate parasitics moves Vb from 1.106 V to 1.8 V.
      - The [[fault]] charge_sharing_parasitics in signoff/bsw_fast.toml: caught by the loss on the sized design (-100 %) in a signoff run of the faults group on the tree committed as 235ed16
    * - DR11
      - A switch that never turns on reads 0 mV in the wake-up figure.

@@ -66,7 +66,7 @@ About 20 fC returns from Cb to vdd at every start of track, because b (and with 
 through Mi before Mt connects while Mc's gate is still low. That is about 15 % of the loss.
 
 The same comparison runs on tests/cases/design_cb_near_cg.json, a test design with a 7 um square
-Cb, about the size of the gate capacitance. There the equation gives Vb of 1.103 V at tt and
+Cb, about the size of the gate capacitance. There the equation gives Vb of 1.106 V at tt and
 vin 0.4 V against 1.113 V in ngspice, and a formula without the gate parasitics gives 1.8 V. The
 planted fault ``charge_sharing_parasitics`` drops them and must be caught by this comparison.
 
@@ -132,49 +132,51 @@ through Mt at hold entry (signoff/pending, refresh_hold_entry).
 Results
 -------
 
-``python -m ottswitchsizer equations designs/bsw_fast.json --corner C`` on commit bab3569, and
+``python -m ottswitchsizer equations designs/bsw_fast.json --corner C`` on commit 52e0a4b, and
 the boost time against the step bench with ``--only boost --step`` at ss_1v62_m40. The same
 comparisons run in tests/test_equations.py.
 
 ==================  ============  ==========  ==========  ========
 case                corner        equation    ngspice     diff %
 ==================  ============  ==========  ==========  ========
-ron_0v4 (ohm)       tt            28.95       28.83       +0.40
-ron_1v4 (ohm)       tt            29.41       29.24       +0.57
-vb_0v4 (V)          tt            1.695       1.694       +0.08
-loss_0v4 (V)        tt            0.1051      0.1065      -1.29
-loss_1v4 (V)        tt            0.1309      0.1300      +0.65
-boost_1v4 (ns)      tt            0.3732      0.3578      +4.31
+ron_0v4 (ohm)       tt            28.93       28.83       +0.35
+ron_1v4 (ohm)       tt            29.37       29.24       +0.45
+vb_0v4 (V)          tt            1.696       1.694       +0.13
+loss_0v4 (V)        tt            0.1043      0.1065      -2.04
+loss_1v4 (V)        tt            0.1290      0.1300      -0.83
+boost_1v4 (ns)      tt            0.3648      0.3578      +1.95
 refresh (mV)        tt            1.793       1.913       -6.28
-ron_0v4 (ohm)       ss_1v62_125   46.23       44.30       +4.36
-ron_1v4 (ohm)       ss_1v62_125   47.24       44.98       +5.03
-loss_0v4 (V)        ss_1v62_125   0.09201     0.08878     +3.64
-loss_1v4 (V)        ss_1v62_125   0.1202      0.1105      +8.74
-boost_1v4 (ns)      ss_1v62_125   0.5695      0.5086      +11.99
-refresh (mV)        ss_1v62_125   8.424       8.813       -4.42
-ron_0v4 (ohm)       ss_1v62_m40   29.08       28.83       +0.85
-loss_0v4 (V)        ss_1v62_m40   0.08329     0.08366     -0.45
-loss_1v4 (V)        ss_1v62_m40   0.1076      0.1044      +3.10
-boost_1v4 (ns)      ss_1v62_m40   0.5648      0.5396      +4.67
-boost, step bench   ss_1v62_m40   0.5648      0.5465      +3.34
+ron_0v4 (ohm)       ss_1v62_125   46.09       44.30       +4.05
+ron_1v4 (ohm)       ss_1v62_125   46.96       44.98       +4.41
+loss_0v4 (V)        ss_1v62_125   0.08806     0.08878     -0.82
+loss_1v4 (V)        ss_1v62_125   0.1124      0.1105      +1.72
+boost_1v4 (ns)      ss_1v62_125   0.5145      0.5086      +1.17
+refresh (mV)        ss_1v62_125   8.422       8.813       -4.44
+ron_0v4 (ohm)       ss_1v62_m40   29.07       28.83       +0.84
+loss_0v4 (V)        ss_1v62_m40   0.08323     0.08366     -0.51
+loss_1v4 (V)        ss_1v62_m40   0.1074      0.1044      +2.95
+boost_1v4 (ns)      ss_1v62_m40   0.5647      0.5396      +4.66
+boost, step bench   ss_1v62_m40   0.5647      0.5465      +3.34
 refresh (mV)        ss_1v62_m40   6.781       7.074       -4.15
-ron_0v4 (ohm)       ff_1v98_m40   18.95       19.97       -5.13
-ron_1v4 (ohm)       ff_1v98_m40   19.12       20.18       -5.28
-loss_0v4 (V)        ff_1v98_m40   0.1254      0.1298      -3.41
-loss_1v4 (V)        ff_1v98_m40   0.1502      0.1550      -3.10
-boost_1v4 (ns)      ff_1v98_m40   0.2649      0.2552      +3.80
+ron_0v4 (ohm)       ff_1v98_m40   18.94       19.97       -5.13
+ron_1v4 (ohm)       ff_1v98_m40   19.11       20.18       -5.29
+loss_0v4 (V)        ff_1v98_m40   0.1252      0.1298      -3.52
+loss_1v4 (V)        ff_1v98_m40   0.1498      0.1550      -3.39
+boost_1v4 (ns)      ff_1v98_m40   0.2645      0.2552      +3.65
 refresh (mV)        ff_1v98_m40   0.2144      0.2374      -9.68
 ==================  ============  ==========  ==========  ========
 
-Vb itself is within 0.7 % at every corner, Ron at 0.9 V differs by -5.28 % to +4.51 %, and the
-gate capacitance of Ms agrees with the operating point within 0.04 %. The boost time misses at
-ss_1v62_125 (+11.99 %) and stays in signoff/pending as a listed miss. The model reads the boost
-3.3 % to 4.7 % slow at the other corners. On the test design with the small Cb at tt, Vb is
-within 0.9 % and the loss within 1.4 %.
+Every case is within 10 % at the four corners. Vb itself is within 0.3 %, Ron at 0.9 V differs
+by -5.29 % to +4.03 %, and the gate capacitance of Ms agrees with the operating point within
+0.02 %. On the test design with the small Cb at tt, Vb is within 0.6 % and the loss within 0.9 %.
+The closest to the limit is the refresh deficit at ff_1v98_m40, which lies 6.9 time constants
+out, so 1.5 % on the time constant moves it by 10 %.
 
-The figures first published on commit ff85c57 (with a closed-form refresh, and junctions without
-their gate-edge sidewall) met the boost at ss_1v62_125 (+6.95 %) but missed the refresh deficit at
-tt (-10.27 %) and ff_1v98_m40 (-14.39 %). The recharge network (6240f80) and the gate-edge
-sidewall (bab3569) replaced them. The start-of-track model took 3.8 s of processor time for one
-input level at tt (one run on this machine), which part 2 must bring down before the optimiser
-calls it thousands of times.
+Earlier versions of the model missed some cases. The first published set (commit ff85c57, with a
+closed-form refresh, junctions without their gate-edge sidewall, and the off-state gate-drain
+capacitance as the overlap) missed the refresh deficit at tt (-10.27 %) and ff_1v98_m40
+(-14.39 %). The recharge network (6240f80) and the gate-edge sidewall (bab3569) met the refresh,
+but the boost then read +11.99 % at ss_1v62_125, because the off-state gate-drain capacitance
+doubles at 125 C while the overlap does not. The overlap alone (52e0a4b) met every case. The
+start-of-track model took 3.8 s of processor time for one input level at tt (one run on this
+machine), which part 2 must bring down before the optimiser calls it thousands of times.

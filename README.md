@@ -57,7 +57,7 @@ Only a last line of `SIGNOFF PASS` from signoff means that a block is signed off
 
 ## Status
 
-bsw_fast has a transistor-level schematic, step, stress and dynamic testbenches over all 13 corners, and a layout that is clean in DRC and LVS. Its hold entry pulls the gate of Ms to vss through a cascoded stack from one clock edge, and it was sized on a schematic that carries the wiring capacitance of the latest extraction. On the extracted layout it meets SFDR, settling, supply current, the hold delay and its slope, and the junction row at every corner. It misses the boost time after extraction, the stress rows at the 1.98 V corners and, after extraction, the rail-tied stress rows at tt. signoff/pending lists every open row with the figure reached. You find the details in doc/: the block guide ("bsw_fast, the fast-charge bootstrapped switch", with the HD2 and wiring budgets), the first sizing, the results with the run that made them, the hold entry and its earlier attempts, the design review, the rail-overshoot record and the measured CI budget. The equations of on-resistance, charge sharing, boost time and refresh agree with their ngspice cases within 10 % at tt, ss_1v62_125, ss_1v62_m40 and ff_1v98_m40, except the boost time at ss_1v62_125. bsw_conv is not built yet.
+bsw_fast has a transistor-level schematic, step, stress and dynamic testbenches over all 13 corners, and a layout that is clean in DRC and LVS. Its hold entry pulls the gate of Ms to vss through a cascoded stack from one clock edge, and it was sized on a schematic that carries the wiring capacitance of the latest extraction. On the extracted layout it meets SFDR, settling, supply current, the hold delay and its slope, and the junction row at every corner. It misses the boost time after extraction, the stress rows at the 1.98 V corners and, after extraction, the rail-tied stress rows at tt. signoff/pending lists every open row with the figure reached. You find the details in doc/: the block guide ("bsw_fast, the fast-charge bootstrapped switch", with the HD2 and wiring budgets), the first sizing, the results with the run that made them, the hold entry and its earlier attempts, the design review, the rail-overshoot record and the measured CI budget. The equations of on-resistance, charge sharing, boost time and refresh agree with their ngspice cases within 10 % at tt, ss_1v62_125, ss_1v62_m40 and ff_1v98_m40. bsw_conv is not built yet.
 
 ## Ports
 
