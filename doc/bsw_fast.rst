@@ -356,35 +356,9 @@ The start-of-track model of "Equations of bsw_fast, part 1" gives the boost time
 
 gi, which lifts Mi's gate after Mt connects, costs about 7 ps per fF, and gi, mtk and mtg together account for about 170 ps of the extracted boost time. In the model, doubling M9, M11 and Mpi and taking the Mt gate clock and its pull-down from 8 um to 12 um gains about 30 ps on the schematic and 75 ps with the extracted capacitance, far short of the 400 ps needed. A layout trial with Mi at 16 um and M9 at 8 um gave 0.979 ns after extraction at ss_1v62_m40, against 1.010 ns, and a layout of 4197 um2. The boost path therefore needs a faster start of track on the schematic as well as shorter wiring on gi, mtk and mtg.
 
-Two changes of the start of track were tried on the schematic only, with the track case at vin 0.4 V and 1.4 V at ss_1v62_m40, tt and ff_1v98_m40 on hand-edited copies of cells/bsw_fast.spice (commit 7531580; the copies and the script were not committed). Neither is adopted yet, because each changes the topology, so the equations, the layout and a review of the change must follow it.
+Two changes of the start of track were tried: Mi's gate on g without M9, M11, Mpi and Mdi, and then mtk as the inverse of trkb, so that Mt connects one gate before hd falls (hold entry is unchanged, because mtk still falls with trkb). On the schematic at ss_1v62_m40 with vin 1.4 V they took the boost from 540 ps to 457 ps and 377 ps (the track case on hand-edited copies of the schematic of commit 7531580, not committed). The separate pre-drive of gi slows the boost here, because gi follows g through M9 after Mt connects.
 
-.. list-table::
-   :header-rows: 1
-
-   * - change
-     - boost at ss_1v62_m40, 0.4 V / 1.4 V
-     - boost at tt
-     - largest vdd minus t from the rising clock, over the runs
-   * - none
-     - 473 ps / 540 ps
-     - 314 ps / 358 ps
-     - 0.061 V
-   * - Mi's gate on g, without M9, M11, Mpi and Mdi
-     - 416 ps / 457 ps
-     - 285 ps / 313 ps
-     - 0.062 V
-   * - the same, and mtk the inverse of trkb, so Mt connects one gate before hd falls
-     - 339 ps / 377 ps
-     - 236 ps / 263 ps
-     - 0.170 V (ff_1v98_m40)
-   * - Mi's gate on g, with Mtv and Mtn at 16 um
-     - 454 ps / 500 ps
-     - 301 ps / 334 ps
-     - 0.062 V
-
-The separate pre-drive of gi slows the boost here, because gi then follows g through M9 after Mt connects. Hold entry is not changed by the second row: mtk still falls with trkb.
-
-The same changes were then laid out and run after extraction, by `signoff sim signoff/bsw_fast.toml step stress --corner ss_1v62_m40,tt,ff_1v98_125,ss_1v98_m40 --samples 0` on copies of commit a732654 with the topology in ottswitchsizer/cell.py and the design record edited (the copies were not committed). The present block's figures come from the signoff run of the clean-clone CI of commit 9ffbaaf and the same command.
+Both were then laid out and run after extraction, by `signoff sim signoff/bsw_fast.toml step stress --corner ss_1v62_m40,tt,ff_1v98_125,ss_1v98_m40 --samples 0` on copies of commit a732654 with the topology in ottswitchsizer/cell.py and the design record edited (the copies were not committed). The present block's figures come from the signoff run of the clean-clone CI of commit 9ffbaaf and the same command.
 
 .. list-table::
    :header-rows: 1
@@ -400,7 +374,7 @@ The same changes were then laid out and run after extraction, by `signoff sim si
      - 0.845 ns / 1.010 ns
      - 0.195 V (13 corners)
      - 2.0253 V / 1.9900 V
-     - 0.044 %
+     - 0.044 % (13 corners)
    * - Mi's gate on g, without M9, M11, Mpi and Mdi
      - 3563 um2
      - 0.730 ns / 0.824 ns

@@ -26,8 +26,8 @@ The tables in tables/ come from single-device ngspice runs at tt, ss_1v62_125, s
 ff_1v98_m40 and ff_1v98_125, written by ``make tables``. For nfet_01v8 and pfet_01v8 at
 L = 0.15 um they hold, against finger width, the on-resistance at VDS near 0 against VGS and VSB,
 the threshold against VSB, the drain current at VDS = vdd and at vdd / 2, the total gate
-capacitance against VGS, the off-state gate-drain capacitance, and the area, field-edge and
-gate-edge junction coefficients. nfet_01v8 in deep n-well uses the nfet's tables and adds the
+capacitance against VGS, the off-state gate-drain capacitance, the gate-drain overlap alone, and
+the area, field-edge and gate-edge junction coefficients. nfet_01v8 in deep n-well uses the nfet's tables and adds the
 p-well to deep n-well junction. The MIM capacitance per area and its edge growth are there too.
 No coefficient in them is taken from a full-switch run.
 

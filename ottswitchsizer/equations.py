@@ -188,15 +188,13 @@ def start_of_track(model, vin_value, wiring=None):
 
     # Charges delivered by the fast-charge paths and returned from t through Mc and Mtp
     def charge(name, gate, first, second, body):
-        values = [devices[name].current(gate(k), first(k), second(k), body(k)) for k in range(len(times))]
-        return float(np.trapezoid(values, times))
+        points = zip(*np.broadcast_arrays(gate, first, second, body))
+        return float(np.trapezoid([devices[name].current(*point) for point in points], times))
 
-    node = {name: (lambda k, name=name: nodes[name][k]) for name in nodes}
-    fixed = {value: (lambda k, value=value: value) for value in (0.0, m.vdd)}
-    fast = (charge("mp", fixed[m.vdd], node["yg"], node["g"], fixed[0.0])
-            + charge("mpi", fixed[m.vdd], node["ygi"], node["gi"], fixed[0.0]))
-    leak = (charge("mc", node["g"], node["t"], fixed[m.vdd], node["t"])
-            + charge("mtp", node["g"], node["t"], node["mtg"], node["t"]))
+    fast = (charge("mp", m.vdd, nodes["yg"], nodes["g"], 0.0)
+            + charge("mpi", m.vdd, nodes["ygi"], nodes["gi"], 0.0))
+    leak = (charge("mc", nodes["g"], nodes["t"], m.vdd, nodes["t"])
+            + charge("mtp", nodes["g"], nodes["t"], nodes["mtg"], nodes["t"]))
     return {"t_hd": hd_fall, "t_mt": float(times[at]), "t90": float(times[reached[0]]), "b_mt": float(nodes["b"][at]),
             "g_mt": float(nodes["g"][at]), "fast": fast, "leak": leak, "vb_network": final}
 

@@ -33,14 +33,11 @@ class Transistor:
 
     def current(self, gate, first, second, body):
         """Current from the first channel terminal to the second."""
+        high, low = max(first, second), min(first, second)
         if self.pfet:
-            high, low = max(first, second), min(first, second)
-            drive = high - gate
-            reverse = body - high
+            drive, reverse = high - gate, body - high
         else:
-            high, low = max(first, second), min(first, second)
-            drive = gate - low
-            reverse = low - body
+            drive, reverse = gate - low, low - body
         shift = np.interp(max(reverse, 0.0), self.vsb, self.vt) - self.vt[0]
         drive = min(max(drive - shift, 0.0), 2.0)
         spread = high - low
