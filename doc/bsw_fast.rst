@@ -59,7 +59,7 @@ Operation
 
 In track, Mi connects b to vin, Mt passes t to g and M9 lifts gi with g, so Ms and Mi see Vb between gate and source whatever the input. Mt's gate is held at b through Mtv and Mtn, so the shift of the reference's level shifter is zero. At 1.62 V with the input at 1.4 V, Mtv (gate vdd) cannot pass b in full, and mtg sits 0.08 V to 0.10 V below b, which leaves Mt fully on.
 
-Hold entry is set by one edge. When clk falls, trkb rises, and one gate later trk and mtk fall. One gate after that hd rises, and it drives three devices at once: Md pulls g towards vss through the cascode Mp (gate on vdd), Mdi pulls gi through Mpi, and Mb pulls b to vss. The stack is in saturation while g falls, so g falls from vin plus Vb to vin plus Vt in a time that hardly depends on the input, and Ms turns off at that moment. With DC inputs, hd crosses 50 % 107 ps to 189 ps after the falling clk (189 ps at ss_1v62_m40) and g minus vin falls through 0.5 V 18 ps to 44 ps later, at both ends of the input range and at all 13 corners (the deck of tests/test_hold_entry.py on commit 0193a0a). No kick capacitor, no latch supplied from t and b, and no delay line takes part. Note that Mi and Mb are still on while g falls, so b falls by a quarter to three quarters of its level before Ms is off, and the charge that this draws through Mi and Ms pulls the vin pin down by 57 mV to 173 mV behind the 25 ohm source (design review S3). The plan accepts this and judges it by its effect on the held samples.
+Hold entry is set by one edge. When clk falls, trkb rises, and one gate later trk and mtk fall. One gate after that hd rises, and it drives three devices at once: Md pulls g towards vss through the cascode Mp (gate on vdd), Mdi pulls gi through Mpi, and Mb pulls b to vss. The stack is in saturation while g falls, so g falls from vin plus Vb to vin plus Vt in a time that hardly depends on the input, and Ms turns off at that moment. On the schematic, with DC inputs, hd crosses 50 % 107 ps to 189 ps after the falling clk (189 ps at ss_1v62_m40) and g minus vin falls through 0.5 V 18 ps to 44 ps later, at both ends of the input range and at all 13 corners (the deck of tests/test_hold_entry.py on the schematic of commit 0193a0a). After extraction the sampling instant comes later, so don't place the next stage's phase by these figures: "bsw_fast results" gives the hold delay at each corner on the schematic and after extraction. No kick capacitor, no latch supplied from t and b, and no delay line takes part. Note that Mi and Mb are still on while g falls, so b falls by a quarter to three quarters of its level before Ms is off, and the charge that this draws through Mi and Ms pulls the vin pin down by 57 mV to 173 mV behind the 25 ohm source (design review S3). The plan accepts this and judges it by its effect on the held samples.
 
 The fall of mtk lets go of Mtn and turns on Mtu, which lifts mtg towards vdd. Once g is low, Mtp (gate g) holds mtg at t. Mt stays on while t is above vdd plus abs(Vtp), so at high inputs the stack draws some charge from t as well. b falls with g, because Mb is on the same drive as Md, so t falls with b and t minus g stays within 1.94 V during hold entry at the 1.98 V corners (in hold it is vdd). Mc (gate g) then recharges Cb from vdd for the rest of the hold phase.
 

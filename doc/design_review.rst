@@ -70,6 +70,11 @@ Findings of the first review
      - medium
      - Not built in this step. The rule stands in the plan's measurement table for the wake-up bench.
      - pending: bsw_fast:spec:wakeup, bsw_fast:spec:wakeup_mismatch
+   * - DR12
+     - After extraction, 4.4 fF between the vin and vout wiring of Ms makes hold feedthrough miss the stretch row; the schematic meets it.
+     - low
+     - Not fixed; no hold bench yet.
+     - Extraction of 0120d78. Pending: ottswitchsizer:bench:hold
 
 Cases of the second review
 --------------------------
